@@ -1,0 +1,17 @@
+bhadac tone, coherent 128-sample sine of 15 cycles at 200 MS/s
+.include $ROOT/spice/bhadac_core.sp
+.include $ROOT/bench/harness.sp
+
+vdvdd dvdd_source 0 {vddd}
+
+.model tone_codes d_source input_file="$ROOT/build/bench/tone.vec"
+acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(voutp) v(voutn) i(vavdd) i(vdvdd)
+tran 10p 700n 0 40p
+wrdata tone.txt v(voutp) v(voutn) i(vavdd) i(vdvdd)
+.endc
+.end

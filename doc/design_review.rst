@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reading and hand calculation, against the
+specification and the locked limits. Each finding below was fixed in the plan, and the fixed plan is
+what the circuits implement. No requirement was eased. The last column names the test or run that
+covers the finding, and the design-time runs are recorded under their tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - PMOS stack at slow_cold: a standard switch with its well on AVDD puts the common-source node
+       at 1.08 to 1.2 V, so the cascode or the unit source of every cell leaves saturation.
+     - serious
+     - Switch pair in pfet_01v8_lvt, L = 0.35 um, in its own n-well on the common-source node;
+       cascode in pfet_01v8_lvt; unit Vdsat about 0.25 V; VLOW made from a switch replica.
+     - margins run below; dnl, inl and sfdr_23 rows at slow_cold
+   * - R2
+     - Error amplifier at VREF = 0.6 V: neither a standard PMOS nor an NMOS pair has a working tail,
+       so the loop does not regulate, and a margin script that prints a number anyway passes a dead
+       loop.
+     - serious
+     - pfet_01v8_lvt input pair with its n-well on the tail, tail mirror with small Vdsat, output
+       stage saturated down to VBP of about 0.17 V. The loop bench prints DC gain and unity-gain
+       frequency, and no margin where there is no crossover.
+     - loop_margin, startup and full_scale rows; tests/test_loop.py (no crossover gives no margin)
+   * - R3
+     - Full-swing drive from DVDD with a cross point at 20 % of the swing leaves both switches off;
+       the common-source node rises about 0.29 V and DVDD noise sits on every off gate.
+     - serious
+     - Gates swing between VLOW and VOFF, both from the analog bias and about 0.5 V apart, through
+       transistor channels only; low cross point and a pulse-assisted falling edge.
+     - dvdd_step run below (common-source excursion); sfdr_23 and supply_spur rows
+   * - R4
+     - Clock buffer, latch and driver all on DVDD move the clock-to-switch delay by 70 to 80 ps per
+       100 mV at slow_cold, and the square wave's sidebands reach -48.5 to -49.8 dBFS.
+     - serious
+     - clock_buffer on AVDD; latch and driver on DVDD within 0.3 ns and 30 ps per 100 mV; the
+       benches' own clock buffer on a quiet supply.
+     - dvdd_step run below; supply_spur row
+   * - R5
+     - The latch closed on the edge that launched the decoder's next outputs, so at fast_hot new
+       data raced the closing latch and split code steps.
+     - serious
+     - Decoder clocked by CK from clock_buffer; its outputs reach the cells after the kit
+       flip-flop's clock-to-output delay and a buf_2, while the latch is closed.
+     - conversion and sfdr_23 rows; decoder_hold once the flow carries the output constraint
+   * - R6
+     - The SFDR budget added same-bin terms by power and missed 48 dBc at 47.02 MHz.
+     - serious
+     - Budget written by amplitude: -52.3 dBc at 47.02 MHz, -51 dBc at 23.44 MHz.
+     - model_sfdr_47 and sfdr_23 rows
+   * - R7
+     - Ideal 8-bit quantization of the 15/128 tone puts -57 to -61 dBc on the bins of the square
+       wave's sidebands, so a good design reads -49.9 dBFS at bin 31.
+     - serious
+     - The supply bench plays the tone twice in one deck, without and with the square wave, and
+       spur_dbfs is the largest bin of the difference of the complex spectra.
+     - supply_spur row; tests/test_spectrum.py (a -55 dBFS spur planted at bin 31 of an 8-bit
+       tone is found within 0.5 dB)
+   * - VLOW sink
+     - Falling gates push 65 uA on average and up to 0.24 mA into VLOW.
+     - minor
+     - VLOW sink sized for the peak, with decoupling; no feedback buffer, so no second loop.
+     - step bench (VLOW held while 31 cells switch); sfdr_23 row
+   * - spectrum length
+     - Searching the resampled points puts the zero-order-hold image at 176.6 MHz (-17.5 dBc) in
+       the spectrum.
+     - minor
+     - Bins 1 to N/2 of the N-sample record only.
+     - tests/test_spectrum.py (held 8-bit tone, image present and not counted)
+   * - full_scale_ma
+     - The differential span over 100 ohm reads 4.08 mA.
+     - minor
+     - The current into one load at code 255 less that at code 0.
+     - full_scale row
+   * - loop bench
+     - A series voltage break at VBP, high impedance on both sides, reads the loop gain about 70
+       times too high at 1 MHz.
+     - minor
+     - Tian's injection, at a split of the VBP node that exists only as two ports of
+       dac_bias_loop.
+     - loop bench; tests/test_loop.py
+   * - start-up definition
+     - Timed from 90 % of AVDD, a 100 us ramp fails by construction.
+     - minor
+     - Timed from AVDD reaching its final value; at least 20 us of record after the ramp; no
+       figure where the current never settles.
+     - startup row; tests/test_startup.py
+   * - start-up CPU
+     - With the clock running, 110 us is 26 to 53 hours of simulation.
+     - minor
+     - Start-up runs with the clock stopped.
+     - startup bench
+   * - replica drain
+     - The replica's cascode drain sat at 0.6 V against 0.9 to 1.1 V in the cells.
+     - minor
+     - The replica has its own switch with its gate on VLOW, so its cascode sees the cells'
+       common-source node.
+     - full_scale row
+   * - LSB cell skew
+     - 8 uA through an MSB-sized switch puts its common-source node about 0.1 V lower and was
+       expected to switch it about 19 ps apart.
+     - minor
+     - Accepted.
+     - margins run below (LSB common-source node); skew recorded below

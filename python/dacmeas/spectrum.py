@@ -1,0 +1,81 @@
+import numpy as np
+
+from dacmeas import MeasurementError
+
+POINTS_PER_PERIOD = 64
+LEAD_IN_PERIODS = 8
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and value arrays differ in shape ({t.shape}, {v.shape})")
+    if t.size < 2:
+        raise MeasurementError(f"{t.size} points, at least 2 needed")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise MeasurementError("waveform holds NaN or inf")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    return t, v
+
+
+def _record(t, v, t_start, period, n):
+    t, v = _waveform(t, v)
+    if not period > 0:
+        raise MeasurementError(f"period {period} is not positive")
+    if n < 2 or n % 2:
+        raise MeasurementError(f"record length {n} is not an even number of periods")
+
+    slack = 1e-6 * period
+    if t_start - t[0] < LEAD_IN_PERIODS * period - slack:
+        raise MeasurementError(
+            f"record starts {(t_start - t[0]) / period:.2f} periods after the data, "
+            f"{LEAD_IN_PERIODS} needed")
+    if t[-1] < t_start + n * period - slack:
+        raise MeasurementError(
+            f"data end {(t_start + n * period - t[-1]) / period:.2f} periods "
+            f"before the end of the record")
+
+    grid = t_start + np.arange(n * POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
+    return np.interp(grid, t, v)
+
+
+def bins(t, v, t_start, period, n):
+    samples = _record(t, v, t_start, period, n)
+    spectrum = np.fft.rfft(samples)[: n // 2 + 1] * (2 / samples.size)
+    spectrum[0] /= 2
+    return spectrum
+
+
+def _check_signal_bin(n, signal_bin):
+    if not 1 <= signal_bin <= n // 2:
+        raise MeasurementError(f"signal bin {signal_bin} outside 1 to {n // 2}")
+
+
+def sfdr_dbc(t, v, t_start, period, n, signal_bin):
+    _check_signal_bin(n, signal_bin)
+    power = np.abs(bins(t, v, t_start, period, n)) ** 2
+    signal = power[signal_bin]
+    others = np.delete(power[1:], signal_bin - 1)
+    if signal == 0 or others.max() == 0:
+        raise MeasurementError("no signal or no spur to compare")
+    return float(10 * np.log10(signal / others.max()))
+
+
+def spur_dbfs(t_quiet, v_quiet, t_noisy, v_noisy, t_start_quiet, t_start_noisy,
+              period, n, signal_bin):
+    _check_signal_bin(n, signal_bin)
+    quiet = bins(t_quiet, v_quiet, t_start_quiet, period, n)
+    noisy = bins(t_noisy, v_noisy, t_start_noisy, period, n)
+    full_scale = abs(quiet[signal_bin])
+    if full_scale == 0:
+        raise MeasurementError("quiet record has no signal")
+
+    # the signal bin is left out, because a steady shift of delay or gain
+    # between the two runs moves the tone itself and makes no spur
+    difference = np.abs(noisy - quiet)[1:]
+    difference = np.delete(difference, signal_bin - 1)
+    if difference.max() == 0:
+        raise MeasurementError("the two records are identical")
+    return float(20 * np.log10(difference.max() / full_scale))
