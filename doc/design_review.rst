@@ -111,3 +111,89 @@ covers the finding, and the design-time runs are recorded under their tables.
      - minor
      - Accepted.
      - margins run below (LSB common-source node); skew recorded below
+
+Design-time runs
+----------------
+
+Both runs are the project's benches margins and dvdd_step, run with ``signoff sim`` on the
+schematic on 2026-12-20, with the real dac_bias and the 12-device latch and 14-device driver.
+
+Saturation margins (R1). One msb_cell and one lsb_cell at codes 0 and 255, outputs at the
+full-scale level, Vds - Vdsat of each device in volts. Codes 0 and 255 give the same figures,
+because the cell is symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - msb unit
+     - msb cascode
+     - msb switch
+     - lsb unit
+     - lsb cascode
+     - lsb switch
+     - common-source node msb / lsb
+   * - tt
+     - 0.107
+     - 0.181
+     - 0.462
+     - 0.133
+     - 0.379
+     - 0.389
+     - 0.966 / 0.715
+   * - slow_cold
+     - 0.123
+     - 0.200
+     - 0.521
+     - 0.138
+     - 0.354
+     - 0.457
+     - 0.946 / 0.746
+   * - fast_hot
+     - 0.083
+     - 0.112
+     - 0.391
+     - 0.125
+     - 0.362
+     - 0.313
+     - 1.002 / 0.690
+
+The margins above were first taken with the earlier 22-device latch and driver; the rerun with the
+slim cells gave the same smallest margins (0.106, 0.122 and 0.082 V). The LSB cell's common-source
+node sits 0.25 to 0.31 V below the MSB cell's. Its switching skew against an MSB cell was -2 to -3 ps
+(the LSB cell first) at tt and slow_cold, measured with the earlier latch and driver and not
+measured again since.
+
+Driver DVDD sensitivity (R4) and common-source excursion (R3). Latch and driver of one msb_cell,
+clocked by clock_buffer on a quiet AVDD, with DVDD stepped down by 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CK to gate crossing (ps)
+     - CLK to gate crossing (ps)
+     - change for -100 mV (ps)
+     - common-source excursion (mV)
+     - gate swing (V)
+   * - tt
+     - 125.7
+     - 391
+     - 12.9
+     - 20.5
+     - 0.738
+   * - slow_cold
+     - 170.9
+     - 496
+     - 18.9
+     - 22.0
+     - 0.675
+   * - fast_hot
+     - 105.7
+     - 341
+     - 12.2
+     - 27.5
+     - 0.814
+
+At slow_cold the latch and driver take 171 ps of the 300 ps budget and move by 18.9 ps for 100 mV,
+within the 30 ps budget.

@@ -42,3 +42,24 @@ MSB[30:0] LSB[6:0] VOUTP VOUTN, where CK is the buffered clock that also clocks 
 whole-circuit benches join the core to the decoder in bench/harness.sp. A code reaches the output 1.5
 clock periods after the rising edge that registers it, when the cell latches open on the falling edge
 of CK.
+
+## Set-up
+
+Two commands do all of it on a machine that has the tools below:
+
+| command | what it does |
+|---|---|
+| `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
+| `make test` | runs the measurement tests (pytest) and `signoff run signoff/bhadac.toml` |
+
+`.ci/run` installs the Python packages of requirements.txt in a venv under build/ and runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench at every corner and sample and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
+| ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation; the decoder runs in it as RTL through Icarus |
+| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
+| Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
+| SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
