@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bhadac.toml
 BUILD := build
 
-.PHONY: all build rtl vectors tone test pytest signoff clean
+.PHONY: all build rtl vectors tone test pytest signoff datasheet clean
 
 all: tone
 
@@ -31,6 +31,10 @@ pytest:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# datasheet from the last whole run, RUN names it (date and command)
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/bhadac/spec/values.csv signoff/bhadac.limits.toml doc/datasheet.md --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

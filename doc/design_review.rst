@@ -68,8 +68,9 @@ covers the finding, and the design-time runs are recorded under their tables.
    * - VLOW sink
      - Falling gates push 65 uA on average and up to 0.24 mA into VLOW.
      - minor
-     - VLOW sink sized for the peak, with decoupling; no feedback buffer, so no second loop.
-     - step bench (VLOW held while 31 cells switch); sfdr_23 row
+     - VLOW and VOFF from open-loop followers with decoupling, the VOFF follower draining into
+       VLOW so that gate charge returns to it; no feedback buffer, so no second loop.
+     - dc load run below; sfdr_23 and supply_spur rows
    * - spectrum length
      - Searching the resampled points puts the zero-order-hold image at 176.6 MHz (-17.5 dBc) in
        the spectrum.
@@ -116,7 +117,7 @@ Design-time runs
 ----------------
 
 Both runs are the project's benches margins and dvdd_step, run with ``signoff sim`` on the
-schematic on 2026-12-20, with the real dac_bias and the 12-device latch and 14-device driver.
+schematic on 2026-12-20 with the real dac_bias.
 
 Saturation margins (R1). One msb_cell and one lsb_cell at codes 0 and 255, outputs at the
 full-scale level, Vds - Vdsat of each device in volts. Codes 0 and 255 give the same figures,
@@ -158,14 +159,17 @@ because the cell is symmetric.
      - 0.313
      - 1.002 / 0.690
 
-The margins above were first taken with the earlier 22-device latch and driver; the rerun with the
-slim cells gave the same smallest margins (0.106, 0.122 and 0.082 V). The LSB cell's common-source
+The figures in this table come from the first run, with the earlier 22-device latch and driver and
+the earlier VLOW and VOFF circuit. Reruns after each of those changed gave the same smallest margins,
+0.106, 0.122 and 0.082 V (the MSB unit source at every corner); their other columns were not
+tabulated. The LSB cell's common-source
 node sits 0.25 to 0.31 V below the MSB cell's. Its switching skew against an MSB cell was -2 to -3 ps
 (the LSB cell first) at tt and slow_cold, measured with the earlier latch and driver and not
 measured again since.
 
 Driver DVDD sensitivity (R4) and common-source excursion (R3). Latch and driver of one msb_cell,
-clocked by clock_buffer on a quiet AVDD, with DVDD stepped down by 100 mV.
+clocked by clock_buffer on a quiet AVDD, with DVDD stepped down by 100 mV; the 12-device latch, the
+14-device driver and the present VLOW and VOFF circuit.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +201,38 @@ clocked by clock_buffer on a quiet AVDD, with DVDD stepped down by 100 mV.
 
 At slow_cold the latch and driver take 171 ps of the 300 ps budget and move by 18.9 ps for 100 mV,
 within the 30 ps budget.
+
+VLOW and VOFF under load (VLOW sink). A scratch deck of dac_bias alone with a dc current drawn from
+VOFF into VLOW, as the gates draw it, on 2026-12-20. All 38 cells toggling every period draw about
+80 to 92 uA. The off margin is the off switch's threshold less its Vsg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VLOW (V)
+     - VLOW shift at 65 / 240 uA (mV)
+     - VOFF (V)
+     - VOFF shift at 65 / 240 uA (mV)
+     - off margin at 0 / 65 / 240 uA (V)
+   * - tt
+     - 0.300
+     - +0.1 / +0.6
+     - 1.017
+     - -18 / -100
+     - 0.385 / 0.367 / 0.284
+   * - slow_cold
+     - 0.128
+     - +0.1 / +0.5
+     - 0.787
+     - -17 / -116
+     - 0.416 / 0.399 / 0.300
+   * - fast_hot
+     - 0.516
+     - +0.2 / +0.8
+     - 1.304
+     - -19 / -97
+     - 0.331 / 0.312 / 0.234
+
+At fast_hot the off margin falls to 0.234 V at the 240 uA stress load, below the 0.25 V of the
+budget; at the 92 uA that all cells draw it is about 0.30 V.

@@ -51,4 +51,50 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
    * - dac_bias
      - VLOW and VOFF were resistor drops followed by a diode-connected switch replica, 6 to 10 kohm
        at the output; 65 uA of gate current moved VLOW from 0.29 V to 0.72 V at tt.
-     - See the entry below on the buffered levels.
+     - VLOW is now an nfet follower and VOFF a pfet follower whose drain returns into VLOW, each
+       with its level shift cancelled by a matched diode in its unloaded reference. 240 uA from
+       VOFF into VLOW moves VLOW by less than 1 mV.
+   * - dac_bias
+     - With VOFF about 0.5 V above VLOW the off switch sat only 0.05 V from its threshold at
+       fast_hot and passed 2 to 3.6 uA of its 64 uA.
+     - VOFF is set from the common-source reference through a near-threshold lvt diode, so it sits
+       0.31 to 0.40 V past the off switch's threshold at every corner.
+   * - dac_bias
+     - VOFF as the common-source level plus 0.37 V made the swing 1.07 V at slow_cold, and the off
+       gate, above the switch's n-well, coupled into the common-source node: 90 mV of excursion.
+     - The near-threshold diode above, which keeps the swing at 0.68 to 0.81 V.
+   * - cell_latch, switch_driver
+     - With 22 devices in each, the core had 2,300 devices and the tone bench took 28 minutes a
+       corner.
+     - 12-device latch (pass gates into a cross-coupled pair) and 14-device driver (lvt pull-down,
+       lvt and long pfet pull-up, lvt assist stack), meeting the same budgets.
+   * - switch_driver
+     - The first slim driver moved 29.4 ps for 100 mV of DVDD at slow_cold, because the turn-off
+       nfet ran near threshold and the regular-threshold pull-down had little overdrive above VLOW.
+     - nfet_01v8_lvt for pull-down, pull-up and assist, and wider pass and buffer pfets: 18.9 ps.
+   * - switch_driver
+     - At fast_hot the pfet pull-up had 1.3 V of drive, the turn-off outran the turn-on and the
+       common-source node moved 79 mV.
+     - Pull-up pfet cut to W = 0.42 um, L = 0.5 um: 27.5 mV.
+   * - cell_latch
+     - The mid-points of Q and QB were 33 ps apart, because the falling edge through the pass nfet
+       ran ahead of the rising one.
+     - Pass nfet from 1.0 to 0.6 um: about 15 ps apart, for about 15 ps more delay.
+   * - static bench
+     - Each whole-code step of the dc sweep flipped latches and drivers at once, and most points
+       went into gmin stepping; one sample took 15 minutes.
+     - A teraohm from every node to ground (rshunt) and ngspice's hs compatibility mode turned off
+       for the project's runs; the figures at tt did not change (DNL 0.020 LSB, INL 0.019 LSB,
+       full scale 2.0307 mA both ways).
+   * - tone bench
+     - With the sparse solver, 30 ns of the core took 139 s. With KLU, hs mode and trtol cut to 1
+       for the whole circuit (ngspice does that when XSPICE devices are present), the tone took
+       28 minutes at tt.
+     - KLU (22 s for the same 30 ns), hs mode off and xtrtol = 7: 18 minutes, with SFDR 61.10 dBc
+       against 60.97 dBc and power 5.744 mW against 5.737 mW.
+   * - supply bench
+     - The tone was played in two transient runs of one deck, the second after an alter of the
+       square-wave source; d_cosim does not restart Icarus, so the decoder had no ports in the
+       second run and the run was void.
+     - Both records in one transient run: the tone, then the tone again with the square wave
+       switched on at the start of its lead-in.

@@ -56,7 +56,7 @@ xnlow VLOW nbias VSS VSS sky130_fd_pr__nfet_01v8 w=410 l=1 ad=118.9 as=118.9 pd=
 xcvlow VLOW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10 $ 18 pf takes the charge of one update
 
 * switch off level reference, unloaded
-* The threshold diode runs near its threshold current at tt and slow_cold, so
+* the threshold diode runs near its threshold current at tt and slow_cold, so
 * VOFF sits a fixed 0.4 v past the off switch's threshold rather than a fixed
 * voltage above the common-source node, which keeps the swing small when cold.
 xroff AVDD offref VSS sky130_fd_pr__res_high_po w=1.41 l=54 $ 32 ua x 13.4 kohm = 0.43 v, 0.4 v above the on common-source node
@@ -65,7 +65,7 @@ xoffshift offgate offgate offsense offsense sky130_fd_pr__pfet_01v8_lvt w=41 l=0
 xnoffref offgate nbias VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 ua
 
 * switch off level, its follower drains into VLOW
-* The bias must be a current source: a resistor's current would rise as VOFF
+* the bias must be a current source: a resistor's current would rise as VOFF
 * sags under load and pass that rise on to VLOW.
 xnsource psource nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 ua
 xpsource psource psource AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua/um, vdsat below the 0.5 v headroom

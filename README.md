@@ -63,3 +63,94 @@ Two commands do all of it on a machine that has the tools below:
 | Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
 | Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
+
+## Results
+
+Figures from the schematic (no layout is extracted yet), with the decoder as RTL, from a whole
+`signoff run signoff/bhadac.toml` on 2026-12-20 unless a row says otherwise. Rows with mismatch give
+the worst of their ten fixed-seed samples. doc/datasheet.md lists every row with its worst corner.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| dnl, static, 10 samples | < 0.5 LSB | 0.160 | 0.196 | 0.161 | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.352 | 0.413 | 0.301 | met |
+| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | met |
+| conversion, convert | <= 1 LSB | 0.118 | 0.097 | 0.127 | met |
+| sfdr_23, tone | >= 45 dBc | 61.10 | 61.05 | 60.96 | met on the schematic |
+| supply_spur, supply | <= -50 dBFS | SUPPLY_TT | SUPPLY_SC | SUPPLY_FH | SUPPLY_STATUS |
+| settle, step | <= 4 ns | 0.570 | 0.634 | 0.557 | met on the schematic |
+| power, tone | <= 12 mW | 5.744 | | | met |
+| loop_margin, loop | >= 60 deg | 86.67 | 86.85 | 86.68 | met |
+| startup, 1 us and 100 us ramps | <= 10 us | 4.40 and 0 | 4.93 and 0 | 2.91 and 0 | met |
+| model_sfdr_47, agreement, decoder rows | | | | | not built, in signoff/pending |
+
+The power at slow_cold and fast_hot, which no row judges, was 4.87 mW and 6.81 mW. The loop's DC gain
+was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 387, 423 and 332 kHz at tt, slow_cold and
+fast_hot. With the 100 us ramp the reference current is within 1 % by the time AVDD reaches its final
+value, so the start-up time reads 0. The spectrum of the tone at tt, from the same run:
+
+![spectrum of the 23.44 MHz tone at tt](doc/spectrum_tt.png)
+
+The planted fault tests/faults/rset_short.patch (RSET drawn 4 um short) must fail the full_scale
+row; signoff plants it in a copy of the project on every run.
+
+## Design
+
+| block | file | MOSFETs | what it does |
+|---|---|---|---|
+| dac_bias | spice/dac_bias.sp | 40 | error amplifier (lvt input pair, n-well on the tail) forces VREF across RSET = 9.375 kohm (res_high_po) through a replica of one MSB cell with its switch on VLOW, and drives VBP; VBC from a resistor drop and a cascode replica; VLOW and VOFF from switch replicas through followers; start-up that lets go at 10 % of the replica current |
+| clock_buffer | spice/clock_buffer.sp | 18 | inverter tree on AVDD for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair |
+| cell_latch | spice/cell_latch.sp | 12 | static latch on DVDD, transparent while CK is low: pass gates into a cross-coupled pair that gives Q and QB |
+| switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
+| msb_cell | spice/msb_cell.sp | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances |
+| lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode |
+| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, and estimated wire loads on the output, clock and bias lines |
+| dac_decoder | rtl/dac_decoder.sv | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register |
+
+The benches are plain ngspice decks in bench/, each with its Python post. The whole-circuit benches
+(convert, tone, supply, step) run the decoder as RTL in d_cosim with Icarus, clocked by CK, and give
+each decoder output the kit dfxtp_1's clock-to-output delay and a sky130_fd_sc_hd__buf_2 on a supply
+of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVDD through 0.5 ohm.
+
+| bench | stimulus | prints |
+|---|---|---|
+| static | 256 dc codes on the cell inputs, CK held low | dnl_lsb, inl_lsb, full_scale_ma |
+| convert | 30 codes at 200 MS/s that toggle every decoder output | error_lsb |
+| tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
+| supply | the tone twice, without and with a 100 mVpp 25 MHz square wave on DVDD | spur_dbfs |
+| step | codes 0, 255, 7 and 8 | settle_ns |
+| loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
+| startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
+| margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
+| dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
+
+The measurement definitions are those of python/dacmeas. The output is VOUTP - VOUTN and LSB is the
+measured full scale over 255; INL is against the endpoint line. A spectrum resamples the output at 64
+points a clock period over exactly the 128 periods of the record, after 8 periods of lead-in, and
+searches bins 1 to 64 of that record, so the zero-order-hold image is not a spur. spur_dbfs is the
+largest bin of the difference of the complex spectra with and without the square wave, relative to
+the tone; the signal bin itself is left out, since a change of the tone's own amplitude or delay is
+not a spur. Settling counts from the falling CLK edge that opens the latches, to within 0.5 LSB.
+Conversion samples each period 0.5 ns before the next update.
+
+Each design failure met on the way is in doc/failures.rst with its cause and fix, and the findings of
+the plan's review, with the tests and runs that cover them, are in doc/design_review.rst.
+
+## Cost
+
+CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while eight
+ran side by side on eight cores in the whole run of 2026-12-20:
+
+| bench | runs in a whole sign-off | time of one run at tt |
+|---|---|---|
+| static | 31 (10 samples at each corner, and tt alone) | 4 to 8 minutes |
+| convert | 3 | 4.6 minutes |
+| tone | 3 | 17.1 minutes |
+| supply | 3 | SUPPLY_TIME |
+| step | 3 | 4.8 minutes |
+| loop | 3 | 1.1 minutes |
+| startup | 6 | 1.4 and 2.1 minutes |
+
+The tone stays under 20 minutes a corner. A whole `signoff run` took CI_TIME on eight cores, against
+the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through gmin
+stepping at many codes and the supply bench simulates 1.4 us of the whole circuit.
