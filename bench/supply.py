@@ -25,6 +25,8 @@ def main():
     dvdd = table["v(dvdd)"]
     quiet = (time >= codes.SUPPLY_QUIET_START) & (time < codes.SUPPLY_SQUARE_START)
     noisy = time >= codes.SUPPLY_NOISY_START
+    if quiet.sum() < 2 or noisy.sum() < 2:
+        raise MeasurementError("the run does not reach both records")
     if np.ptp(dvdd[quiet]) > 0.03 or np.ptp(dvdd[noisy]) < 0.08:
         raise MeasurementError(f"dvdd swings {np.ptp(dvdd[quiet]):.3f} V in the quiet record and "
                                f"{np.ptp(dvdd[noisy]):.3f} V in the noisy one")
