@@ -1,12 +1,21 @@
-PYTHON ?= python3
 CONFIG := signoff/bhadac.toml
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+# the bench posts that signoff starts run python3 from the project's venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all build rtl vectors tone test pytest signoff datasheet clean
 
 all: tone
 
-build: rtl vectors
+build: $(VENV)/ready rtl vectors
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/rtl/dac_decoder.vvp
 
@@ -16,7 +25,7 @@ $(BUILD)/rtl/dac_decoder.vvp: rtl/dac_decoder.sv
 
 vectors: $(BUILD)/bench/tone.vec
 
-$(BUILD)/bench/tone.vec: bench/codes.py
+$(BUILD)/bench/tone.vec: bench/codes.py $(VENV)/ready
 	$(PYTHON) bench/codes.py $(BUILD)/bench
 
 # tone at typical, and its spectrum as a png
@@ -26,14 +35,14 @@ tone: build
 
 test: build pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 signoff: build
 	signoff run $(CONFIG)
 
 # datasheet from the last whole run, RUN names it (date and command)
-datasheet:
+datasheet: $(VENV)/ready
 	$(PYTHON) doc/datasheet.py build/signoff/bhadac/spec/values.csv signoff/bhadac.limits.toml doc/datasheet.md --run "$(RUN)"
 
 clean:

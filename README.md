@@ -24,46 +24,6 @@ before the outgoing one turns off and DVDD reaches no switch gate.
               VOUTP    VOUTN --> 100 ohm res_high_po each to VSS
 ```
 
-## Ports
-
-| port | direction | level | description |
-|---|---|---|---|
-| AVDD | supply | 1.7 to 1.9 V | current array, bias, clock buffer |
-| DVDD | supply | 1.7 to 1.9 V | decoder, latches and drivers; may carry 100 mVpp of noise |
-| VSS | ground | 0 | one ground for both supplies |
-| VREF | input | 0.600 V | reference from the host's bandgap, gate input only |
-| CLK | input | CMOS | 200 MHz sample clock |
-| RST_N | input | CMOS | resets the decoder registers to code 0 |
-| CODE[7:0] | input | CMOS | straight binary, registered on the rising edge of CK |
-| VOUTP, VOUTN | output | 0 to 0.21 V | differential output across the internal loads |
-
-The analog core `bhadac_core` (spice/bhadac_core.sp) has the ports AVDD DVDD VSS VREF CLK CK
-MSB[30:0] LSB[6:0] VOUTP VOUTN, where CK is the buffered clock that also clocks the decoder. The
-whole-circuit benches join the core to the decoder in bench/harness.sp. A code reaches the output 1.5
-clock periods after the rising edge that registers it, when the cell latches open on the falling edge
-of CK.
-
-## Set-up
-
-Two commands do all of it on a machine that has the tools below:
-
-| command | what it does |
-|---|---|
-| `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
-| `make test` | runs the measurement tests (pytest) and `signoff run signoff/bhadac.toml` |
-
-`.ci/run` installs the Python packages of requirements.txt in a venv under build/ and runs `make test`.
-
-## Tools
-
-| tool | used for |
-|---|---|
-| `signoff` | the project's sign-off: it runs every bench at every corner and sample and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
-| ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation; the decoder runs in it as RTL through Icarus |
-| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
-| Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
-| SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
-
 ## Results
 
 Figures from the schematic (no layout is extracted yet), with the decoder as RTL, from a whole
@@ -92,7 +52,55 @@ value, so the start-up time reads 0. The spectrum of the tone at tt, from the sa
 ![spectrum of the 23.44 MHz tone at tt](doc/spectrum_tt.png)
 
 The planted fault tests/faults/rset_short.patch (RSET drawn 4 um short) must fail the full_scale
-row; signoff plants it in a copy of the project on every run.
+row; signoff plants it in a copy of the project on every run. Whatever is not met or not built yet
+(the model, the decoder's bench and flow, the drawn msb_cell, three of the four planted faults and the
+crossings of the corners) stands in signoff/pending, which CI prints at its end.
+
+## Set-up
+
+Two commands do all of it on a machine that has the tools below:
+
+| command | what it does |
+|---|---|
+| `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
+| `make test` | runs the measurement tests (pytest) and `signoff run signoff/bhadac.toml` |
+
+Both make the Python venv under build/ from requirements.txt first. `.ci/run` installs what else it needs and runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench at every corner and sample and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
+| ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation; the decoder runs in it as RTL through Icarus |
+| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
+| Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
+| SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
+
+The configuration turns off ngspice's hs compatibility mode for the project's runs and sets xtrtol
+to 7. With hs mode the kit's model parameters took 150 to 200 s to expand for the core and most points
+of the static sweep fell into gmin stepping; XSPICE devices cut trtol to 1 for the whole circuit. The
+tone at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and 61.10 dBc and
+5.744 mW without (18 minutes); the static sweep at tt gave the same DNL, INL and full scale both ways.
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| AVDD | supply | 1.7 to 1.9 V | current array, bias, clock buffer |
+| DVDD | supply | 1.7 to 1.9 V | decoder, latches and drivers; may carry 100 mVpp of noise |
+| VSS | ground | 0 | one ground for both supplies |
+| VREF | input | 0.600 V | reference from the host's bandgap, gate input only |
+| CLK | input | CMOS | 200 MHz sample clock |
+| RST_N | input | CMOS | resets the decoder registers to code 0 |
+| CODE[7:0] | input | CMOS | straight binary, registered on the rising edge of CK |
+| VOUTP, VOUTN | output | 0 to 0.21 V | differential output across the internal loads |
+
+The analog core `bhadac_core` (spice/bhadac_core.sp) has the ports AVDD DVDD VSS VREF CLK CK
+MSB[30:0] LSB[6:0] VOUTP VOUTN, where CK is the buffered clock that also clocks the decoder. The
+whole-circuit benches join the core to the decoder in bench/harness.sp. A code reaches the output 1.5
+clock periods after the rising edge that registers it, when the cell latches open on the falling edge
+of CK.
 
 ## Design
 
