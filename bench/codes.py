@@ -1,5 +1,3 @@
-"""Code sequences of the whole-circuit benches, and the d_source vector files that play them."""
-
 import argparse
 import math
 import pathlib

@@ -1,5 +1,4 @@
-* whole-circuit harness: supplies, clock source, decoder and its output buffers around bhadac_core
-* the deck adds the dvdd source (node dvdd_source) and the code vectors (digital nodes code7 .. code0)
+* each deck adds its own dvdd source (node dvdd_source) and code vectors (code7 .. code0)
 
 * supplies through 0.5 ohm
 vavdd avdd_source 0 {vdd}
