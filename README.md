@@ -26,8 +26,9 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet), with the decoder as RTL, from a whole
-`signoff run signoff/bhadac.toml` on 2026-12-20 unless a row says otherwise. Rows with mismatch give
+Figures from the schematic (no layout is extracted yet), with the decoder as RTL, from the CI run of
+2026-12-20 (`.ci/run` on a clean clone of commit 026ee1e, which runs `signoff run
+signoff/bhadac.toml`). Rows with mismatch give
 the worst of their ten fixed-seed samples. doc/datasheet.md lists every row with its worst corner.
 
 | row | limit | tt | slow_cold | fast_hot | status |
@@ -47,9 +48,15 @@ the worst of their ten fixed-seed samples. doc/datasheet.md lists every row with
 The power at slow_cold and fast_hot, which no row judges, was 4.87 mW and 6.81 mW. The loop's DC gain
 was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 387, 423 and 332 kHz at tt, slow_cold and
 fast_hot. With the 100 us ramp the reference current is within 1 % by the time AVDD reaches its final
-value, so the start-up time reads 0. The spectrum of the tone at tt, from the same run:
+value, so the start-up time reads 0. The spectrum of the tone at tt and the transfer of the static
+sample with the worst INL, from the same run:
 
 ![spectrum of the 23.44 MHz tone at tt](doc/spectrum_tt.png)
+
+![DNL and INL of the worst static sample](doc/linearity_slow_cold.png)
+
+The DNL pattern repeats every eight codes because the same seven LSB cells serve every MSB step, so
+their mismatch returns in each group; the INL bow is the random walk of the MSB cells' mismatch.
 
 The planted fault tests/faults/rset_short.patch (RSET drawn 4 um short) must fail the full_scale
 row; signoff plants it in a copy of the project on every run. Whatever is not met or not built yet
@@ -146,18 +153,18 @@ the plan's review, with the tests and runs that cover them, are in doc/design_re
 
 ## Cost
 
-CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while eight
-ran side by side on eight cores in the whole run of 2026-12-20:
+CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while up to
+eight ran side by side on eight cores, in the CI run of 2026-12-20:
 
 | bench | runs in a whole sign-off | time of one run at tt |
 |---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 4 to 8 minutes |
-| convert | 3 | 4.6 minutes |
-| tone | 3 | 17.1 minutes |
+| static | 31 (10 samples at each corner, and tt alone) | 3.7 to 8.5 minutes |
+| convert | 3 | 5.1 minutes |
+| tone | 3 | 16.7 minutes |
 | supply | 3 | SUPPLY_TIME |
 | step | 3 | 4.8 minutes |
 | loop | 3 | 1.1 minutes |
-| startup | 6 | 1.4 and 2.1 minutes |
+| startup | 6 | 1.3 and 1.8 minutes |
 
 The tone stays under 20 minutes a corner. A whole `signoff run` took CI_TIME on eight cores, against
 the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through gmin
