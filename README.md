@@ -38,7 +38,7 @@ the worst of their ten fixed-seed samples. doc/datasheet.md lists every row with
 | full_scale, static | 1.938 to 2.142 mA | 2.031 | | | met |
 | conversion, convert | <= 1 LSB | 0.118 | 0.097 | 0.127 | met |
 | sfdr_23, tone | >= 45 dBc | 61.10 | 61.05 | 60.96 | met on the schematic |
-| supply_spur, supply | <= -50 dBFS | SUPPLY_TT | SUPPLY_SC | SUPPLY_FH | SUPPLY_STATUS |
+| supply_spur, supply | <= -50 dBFS | -69.7 | -62.3 | -68.6 | met |
 | settle, step | <= 4 ns | 0.570 | 0.634 | 0.557 | met on the schematic |
 | power, tone | <= 12 mW | 5.744 | | | met |
 | loop_margin, loop | >= 60 deg | 86.67 | 86.85 | 86.68 | met |
@@ -161,11 +161,13 @@ eight ran side by side on eight cores, in the CI run of 2026-12-20:
 | static | 31 (10 samples at each corner, and tt alone) | 3.7 to 8.5 minutes |
 | convert | 3 | 5.1 minutes |
 | tone | 3 | 16.7 minutes |
-| supply | 3 | SUPPLY_TIME |
+| supply | 3 | 28.7 minutes |
 | step | 3 | 4.8 minutes |
 | loop | 3 | 1.1 minutes |
 | startup | 6 | 1.3 and 1.8 minutes |
 
-The tone stays under 20 minutes a corner. A whole `signoff run` took CI_TIME on eight cores, against
-the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through gmin
-stepping at many codes and the supply bench simulates 1.4 us of the whole circuit.
+The tone stays under 20 minutes a corner. The whole CI run took 65 minutes (3,916 s) on eight cores,
+against the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through
+gmin stepping at many codes, the supply bench simulates 1.4 us of the whole circuit, and the planted
+fault reruns the static bench at tt after the rest. It ended SIGNOFF OPEN, with only the rows of
+signoff/pending failing.
