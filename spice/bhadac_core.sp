@@ -46,14 +46,14 @@ xlsb5 AVDD DVDD VSS CK CKB LSB5 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
 xlsb6 AVDD DVDD VSS CK CKB LSB6 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
 
 * loads, 100 ohm each side as four 400 ohm strips
-xloadp0 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadp1 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadp2 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadp3 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadn0 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadn1 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadn2 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-xloadn3 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xloadp0 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadp1 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadp2 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadp3 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadn0 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadn1 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadn2 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
+xloadn3 VOUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm
 
 * wire loads, estimated from a 38-cell row about 800 um long
 cwire_outp VOUTP VSS 120f
