@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone test pytest signoff datasheet clean
+.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step clean
 
 all: tone
 
@@ -32,6 +32,13 @@ $(BUILD)/bench/tone.vec: bench/codes.py $(VENV)/ready
 tone: build
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plot_spectrum.py build/signoff/bhadac.sim.tone/spec/tone/tt/tone.txt doc/spectrum_tt.png
+
+# design-time runs that no row reads, at the three locked corners
+DESIGN := bench/design.toml
+CORNERS := tt slow_cold fast_hot
+
+margins dvdd_step: build
+	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner || exit 1; done
 
 test: build pytest signoff
 
