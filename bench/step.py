@@ -12,6 +12,7 @@ import codes
 from dacmeas import MeasurementError
 from dacmeas.io import read_table
 from dacmeas.settle import settle_time
+from dacmeas.switching import glitch_area
 
 
 def level(time, value, start, end):
@@ -36,6 +37,7 @@ def main():
 
     zero = settled(hold - 1)
     full = settled(2 * hold - 1)
+    seven = settled(3 * hold - 1)
     eight = settled(4 * hold - 1)
     lsb = (full - zero) / 255
 
@@ -45,6 +47,14 @@ def main():
     if settle is None:
         raise MeasurementError("the code 7 to 8 step never settles within 0.5 LSB")
     print(f"settle_ns = {settle * 1e9:.3f}")
+
+    # major-carry glitch, net area after the output crosses halfway, and its peak
+    stop = codes.update_time(4 * hold) - 0.1e-9
+    area = glitch_area(time, output, edge, stop, seven, eight)
+    window = (time >= edge) & (time <= stop)
+    peak = output[window][np.argmax(np.abs(output[window] - eight))] - eight
+    print(f"glitch_area_lsb_ns = {area / abs(lsb) * 1e9:.3f}")
+    print(f"glitch_peak_lsb = {peak / abs(lsb):.2f}")
 
 
 def _falling_edge(time, clock, after):

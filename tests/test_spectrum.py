@@ -146,3 +146,20 @@ def test_short_or_garbled_record_fails():
     broken[1000] = np.nan
     with pytest.raises(MeasurementError):
         sfdr_dbc(t, broken, LEAD * PERIOD, PERIOD, N, SIGNAL)
+
+
+@pytest.mark.parametrize("offset", [np.pi / 2, np.pi])
+def test_spur_beside_existing_harmonic(offset):
+    # a -49 dBFS spur on a bin that already holds a -57 dBFS harmonic, in quadrature and
+    # in opposition; a difference of magnitudes would read -52.4 and about -63 dBFS
+    t = dense_time()
+    harmonic = 0.1 * 10 ** (-57 / 20)
+    quiet = tones(t, [(SIGNAL, 0.1, 0.0), (31, harmonic, 0.4)])
+    noisy = quiet + tones(t, [(31, 0.1 * 10 ** (-49 / 20), 0.4 + offset)])
+    spur = spur_dbfs(t, quiet, t, noisy, LEAD * PERIOD, LEAD * PERIOD, PERIOD, N, SIGNAL)
+    assert spur == pytest.approx(-49, abs=0.01)
+
+    quiet_bins = bins(t, quiet, LEAD * PERIOD, PERIOD, N)
+    noisy_bins = bins(t, noisy, LEAD * PERIOD, PERIOD, N)
+    magnitudes = abs(abs(noisy_bins[31]) - abs(quiet_bins[31])) / abs(quiet_bins[SIGNAL])
+    assert 20 * np.log10(magnitudes) < -52
