@@ -54,3 +54,15 @@ datasheet: $(VENV)/ready
 
 clean:
 	rm -rf $(BUILD)
+
+# msb_cell layout from the kit's device generators; magic reads the script and exits
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/msb_cell.gds
+
+$(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msb_cell.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
