@@ -56,7 +56,7 @@ clean:
 	rm -rf $(BUILD)
 
 # msb_cell layout from the kit's device generators; magic reads the script and exits
-.PHONY: layout
+.PHONY: layout layout_png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/msb_cell.gds
@@ -66,3 +66,9 @@ $(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msb_cell.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
 	test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+
+# picture of the drawn cell; PYTHON_EXE is a python with the klayout module
+PYTHON_EXE ?= python3
+
+layout_png: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/msb_cell.gds doc/msb_cell_layout.png

@@ -1,0 +1,86 @@
+import struct
+import sys
+import zlib
+
+import klayout.db as db
+import klayout.lay as lay
+
+# drawn layers with their fill and frame colours and dither pattern
+LAYERS = [
+    (64, 20, "n-well", 0xc8e6c9, 0x66bb6a, 1),
+    (65, 20, "diffusion", 0x4caf50, 0x2e7d32, 0),
+    (65, 44, "tap", 0x8d6e63, 0x5d4037, 0),
+    (66, 20, "poly", 0xe53935, 0xb71c1c, 0),
+    (67, 20, "local interconnect", 0xab47bc, 0x6a1b9a, 5),
+    (68, 20, "metal1", 0x42a5f5, 0x1565c0, 9),
+    (69, 20, "metal2", 0xffa726, 0xe65100, 10),
+    (70, 20, "metal3", 0x78909c, 0x37474f, 11),
+]
+NOTES = (1000, 0)
+WIDTH, HEIGHT = 800, 800
+
+
+def note(cell, layout, text, x, y):
+    cell.shapes(layout.layer(*NOTES)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def tag_png(path, text):
+    # a tEXt chunk after the header says what made the picture
+    data = open(path, "rb").read()
+    body = b"Software\x00" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    end = 8 + 4 + 4 + 13 + 4
+    open(path, "wb").write(data[:end] + chunk + data[end:])
+
+
+def main():
+    source, target = sys.argv[1], sys.argv[2]
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.top_cell()
+    box = top.dbbox()
+
+    # block names beside the cell, layer key under them
+    x = box.right + 2.0
+    for text, y in [("latch and pulse inverters, DVDD", 50.6), ("driver, VOFF pull-ups", 40.0),
+                    ("switch pair in its own n-well", 31.6), ("cascode", 25.2),
+                    ("2 x 4 unit sources in a ring", 20.0), ("of dummies, AVDD n-well", 18.6)]:
+        note(top, layout, text, x, y)
+    y = 16.0
+    for number, datatype, name, fill, frame, dither in reversed(LAYERS):
+        y -= 1.6
+        top.shapes(layout.layer(number, datatype)).insert(db.DBox(x, y, x + 1.2, y + 1.2))
+        note(top, layout, name, x + 2.0, y + 0.6)
+    note(top, layout, "msb_cell, " + source, box.left, box.bottom - 3.0)
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-color", "#000000")
+    view.set_config("text-font", "2")
+    view.set_config("default-text-size", "1.1")
+    view.show_layout(layout, False)
+    view.clear_layers()
+    for number, datatype, name, fill, frame, dither in LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{number}/{datatype}@1"
+        node.fill_color = fill
+        node.frame_color = frame
+        node.dither_pattern = dither
+        node.transparent = False
+        view.insert_layer(view.end_layers(), node)
+    node = lay.LayerPropertiesNode()
+    node.source = f"{NOTES[0]}/{NOTES[1]}@1"
+    node.frame_color = 0x000000
+    view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+
+    frame = db.DBox(box.left - 1.0, box.bottom - 5.0, box.left - 1.0 + (box.height() + 7.0), box.top + 2.0)
+    view.zoom_box(frame)
+    view.save_image_with_options(target, WIDTH, HEIGHT, 0, 0, 0, frame, False)
+    tag_png(target, "doc/plot_layout.py from " + source)
+
+
+if __name__ == "__main__":
+    main()
