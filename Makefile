@@ -6,11 +6,11 @@ PYTHON := $(VENV)/bin/python
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step clean
+.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step glitch clean
 
 all: tone
 
-build: $(VENV)/ready rtl vectors
+build: $(VENV)/ready rtl vectors layout
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -37,7 +37,7 @@ tone: build
 DESIGN := bench/design.toml
 CORNERS := tt slow_cold fast_hot
 
-margins dvdd_step: build
+margins dvdd_step glitch: build
 	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner || exit 1; done
 
 test: build pytest signoff

@@ -7,11 +7,13 @@ vdvdd dvdd_source 0 {vddd}
 .model tone_codes d_source input_file="$ROOT/build/bench/tone.vec"
 acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
 
+* only the drawn cell's extraction has the driver's inner nets flat (xdriver_gp_pulse_b), so a
+* run that fell back to the schematic msb_cell stops here with no such vector
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) i(vavdd) i(vdvdd)
+save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
 tran 10p 700n 0 40p
-wrdata tone.txt v(voutp) v(voutn) i(vavdd) i(vdvdd)
+wrdata tone.txt v(voutp) v(voutn) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
 .endc
 .end

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work, by reading and hand calculation, against the
 specification and the locked limits. Each finding below was fixed in the plan, and the fixed plan is
 what the circuits implement. No requirement was eased. The last column names the test or run that
-covers the finding, and the design-time runs are recorded under their tables.
+covers the finding, and the design-time runs are recorded under their tables. The rows from "LSB
+cell common-source node" on came later, from a second review of the plan by reading and from
+simulations of the first design.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +112,73 @@ covers the finding, and the design-time runs are recorded under their tables.
      - 8 uA through an MSB-sized switch puts its common-source node about 0.1 V lower and was
        expected to switch it about 19 ps apart.
      - minor
-     - Accepted.
-     - margins run below (LSB common-source node); skew recorded below
+     - Accepted. With the LSB cell's hold capacitor its output edge now trails the MSB cell's by
+       3 to 7 ps.
+     - margins run below (LSB common-source node); glitch run below
+   * - LSB cell common-source node
+     - With the cells' inner nodes saved in the step deck, the LSB cell's common-source node dipped
+       about 110 mV at each switch, twice the 50 mV budget. Its MSB-sized switch pair carries one
+       eighth of the current, with the node 0.25 V lower, so gate feedthrough sets its level.
+     - minor
+     - A 35 fF MIM capacitor from the LSB cell's common-source node to AVDD. The switch pair, the
+       driver's load and its delay are unchanged. The dip is now 21 to 28 mV.
+     - glitch bench below (``make glitch``); cs_excursion row on the drawn MSB cell
+   * - major-carry glitch
+     - The code 7 to 8 step overshoots by about 2 LSB shortly after the update, and no figure
+       recorded its size.
+     - minor
+     - The step bench prints the glitch area of that step in LSB ns and its peak in LSB, as
+       figures that no row judges.
+     - step bench (glitch_area_lsb_ns, glitch_peak_lsb)
+   * - CI time
+     - The whole CI run took 65 minutes on eight cores, against 30 aimed at and 45 allowed, and
+       the extracted cell adds to it. The 31 static runs spent 3.7 to 8.5 minutes each in gmin
+       stepping and the supply bench took 28.7 minutes in one run.
+     - minor
+     - See the Cost section of the README for the static and supply benches as now run.
+       Design-time benches that no row reads (margins, dvdd_step, glitch) run from
+       bench/design.toml by make targets and are no longer part of a sign-off.
+     - CI time recorded in the README
+   * - extracted-cell rows
+     - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as
+       extracted-cell rows on a schematic, and no row asked for zero DRC errors or an LVS match.
+     - serious
+     - signoff/msb_cell.toml, of kind analog, holds the drawn cell to DRC (KLayout and Magic),
+       LVS, its capacitance-only extraction and the cs_excursion row. In signoff/bhadac.toml
+       msb_cell has its layout key, so every whole-circuit bench runs the extracted cell 31 times.
+       A missing layout voids every run. A layout that fails LVS is simulated there as the
+       schematic with only a note, so the tone and step decks probe an inner net that only the
+       extraction has, and such a run stops with an error.
+     - lvs of signoff/msb_cell.toml and its planted fault (switch well on AVDD); sfdr_23 and
+       settle rows
+   * - supply spur read from magnitudes
+     - The square wave's sidebands fall on bins 1 and 31, which already hold harmonics of the
+       tone. A -49 dBFS spur in quadrature with a -57 dBFS harmonic reads -52.4 dBFS as a
+       difference of magnitudes, and about -63 dBFS in opposition.
+     - serious
+     - Already so defined. spur_dbfs is the largest bin of the complex difference of the two
+       spectra, which equals the spectrum of the difference of the time-aligned records.
+     - tests/test_spectrum.py (the -49 dBFS spur beside a -57 dBFS harmonic reads -49 dBFS in
+       quadrature and in opposition)
+   * - decoder half-cycle path
+     - The decoder's outputs launch on CK rising and must reach 38 latches before CK falls,
+       2.5 ns later, but a flow asked only for 200 MHz times 5 ns between registers. With 0.7 ns
+       of clock tree, 1.0 ns of flip-flop and 0.9 ns of buffers and wire at the slow corner the
+       data arrive at 2.6 ns, with the latches open.
+     - serious
+     - Not built yet. The flow must constrain every decoder output to arrive before CK falls,
+       less the latch's setup and the clock's duty error, and to hold until the latches close;
+       the whole-circuit benches then take the routed decoder's earliest and latest arrivals.
+     - decoder_setup and decoder_hold rows, pending with the flow
+   * - CODE timing at CLK
+     - CODE is registered on CK, which trails CLK by clock_buffer and the decoder's clock tree,
+       about 0.9 ns at a slow corner. A host register on CLK then changes CODE near the capturing
+       edge, and a step from 127 to 128 can register as 255 or 0.
+     - serious
+     - Not built yet. CODE gets setup and hold times at CLK, taken from the flow with
+       clock_buffer's least and greatest delay in its input constraints, and the conversion bench
+       applies CODE at those limits.
+     - decoder_setup and decoder_hold rows and the conversion bench, pending with the flow
 
 Design-time runs
 ----------------
@@ -236,3 +303,74 @@ VOFF into VLOW, as the gates draw it, on 2026-12-20. All 38 cells toggling every
 
 At fast_hot the off margin falls to 0.234 V at the 240 uA stress load, below the 0.25 V of the
 budget; at the 92 uA that all cells draw it is about 0.30 V.
+
+Switching of one cell (LSB common-source node, glitch charge). The glitch bench of
+bench/design.toml (``make glitch``), run with ``signoff sim`` on the schematic on 2026-12-21: one
+msb_cell and one lsb_cell side by side, driven by the same latch data toggling every period at
+200 MS/s, with the real dac_bias and clock_buffer, each into its own 100 ohm res_high_po loads with
+the drains of the other 37 cells' switches and 120 fF of wire. Delay runs from the falling CK edge
+to the midpoint of the differential output current. The glitch charge is the differential charge
+beyond an ideal step at that midpoint, signed in the direction of the step, and one LSB held for a
+period is 40 fC. Rise and fall are the two directions of the output; each figure is the mean of
+three or four updates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - delay rise / fall (ps)
+     - common-source excursion rise / fall (mV)
+     - glitch charge rise / fall (fC)
+   * - tt
+     - msb
+     - 136.2 / 136.3
+     - 21.3 / 20.7
+     - 0.712 / -0.691
+   * - tt
+     - lsb, without hold capacitor
+     - 152.6 / 152.1
+     - -106.4 / -107.2
+     - 0.163 / -0.162
+   * - tt
+     - lsb
+     - 143.5 / 143.7
+     - -28.0 / -28.4
+     - 0.142 / -0.136
+   * - slow_cold
+     - msb
+     - 179.5 / 178.7
+     - 20.9 / 19.7
+     - 1.176 / -1.123
+   * - slow_cold
+     - lsb, without hold capacitor
+     - 190.1 / 189.5
+     - -102.9 / -103.4
+     - 0.232 / -0.223
+   * - slow_cold
+     - lsb
+     - 186.0 / 185.4
+     - -24.6 / -24.7
+     - 0.269 / -0.269
+   * - fast_hot
+     - msb
+     - 108.2 / 108.7
+     - 20.5 / 20.3
+     - -0.041 / 0.111
+   * - fast_hot
+     - lsb, without hold capacitor
+     - 124.0 / 124.1
+     - -71.3 / -72.9
+     - -0.102 / 0.088
+   * - fast_hot
+     - lsb
+     - 110.9 / 111.2
+     - -21.0 / -21.4
+     - -0.212 / 0.201
+
+Without the capacitor the LSB cell's node fell by 71 to 107 mV. The dip lowers the node, which
+only adds to the cascode's Vds, and its net charge stayed under 0.6 % of an LSB held for a period,
+but it was twice the budget and delayed the LSB cell's edge by 16 ps. A 134 fF capacitor held the
+dip to 8 mV at tt, but the charge that it stores moves with the output level, and the 7 to 8 step
+at tt took 2.79 ns to settle instead of 0.57 ns. The 35 fF capacitor keeps the dip within 28 mV,
+and the same step settles in 0.70 ns (step bench at tt on the schematic core, 2026-12-21).
