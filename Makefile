@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step clean
+.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step crossings clean
 
 all: tone
 
@@ -39,6 +39,32 @@ CORNERS := tt slow_cold fast_hot
 
 margins dvdd_step: build
 	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner || exit 1; done
+
+# each block's shortest bench once at each crossing of the corners, outside CI (make -j3 crossings
+# for three runs side by side). Each run has its own output folder, because signoff sim empties
+# and locks the folder of its configuration and bench, so two corners of one bench could not run
+# together there. Every run is made, and the target fails at the end if any of them failed.
+CROSSINGS := slow_hot fast_hot_low_supply slow_cold_passives_low fast_hot_passives_high
+CROSSING_BENCHES := step loop startup dvdd_step margins
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),crossings-$(bench).$(corner)))
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	@if cat $(BUILD)/crossings/*.failed 2>/dev/null; then exit 1; fi
+	@echo "every crossing run finished; figures in $(BUILD)/crossings"
+
+# startup runs with the 1 us ramp, the shorter of its two
+$(CROSSING_RUNS): crossings-%: build
+	mkdir -p $(BUILD)/crossings
+	rm -f $(BUILD)/crossings/$*.txt $(BUILD)/crossings/$*.failed
+	/usr/bin/time -f "time: user %U s, system %S s, wall %e s" -o $(BUILD)/crossings/$*.time \
+		signoff sim $(DESIGN) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --out $(BUILD)/crossings/$* \
+		$(if $(filter startup,$(basename $*)),--at ramp=1e-6) > $(BUILD)/crossings/$*.txt 2>&1 \
+		|| echo "$* failed, see $(BUILD)/crossings/$*.txt" > $(BUILD)/crossings/$*.failed
+	cat $(BUILD)/crossings/$*.time >> $(BUILD)/crossings/$*.txt
+	rm -f $(BUILD)/crossings/$*.time
+	@cat $(BUILD)/crossings/$*.txt
 
 test: build pytest signoff
 
