@@ -60,8 +60,8 @@ their mismatch returns in each group; the INL bow is the random walk of the MSB 
 
 The planted fault tests/faults/rset_short.patch (RSET drawn 4 um short) must fail the full_scale
 row; signoff plants it in a copy of the project on every run. Whatever is not met or not built yet
-(the model, the decoder's bench and flow, the drawn msb_cell, three of the four planted faults and the
-crossings of the corners) stands in signoff/pending, which CI prints at its end.
+(the model, the decoder's bench and flow, the drawn msb_cell and three of the four planted faults)
+stands in signoff/pending, which CI prints at its end.
 
 ## Set-up
 
@@ -149,7 +149,9 @@ not a spur. Settling counts from the falling CLK edge that opens the latches, to
 Conversion samples each period 0.5 ns before the next update.
 
 Each design failure met on the way is in doc/failures.rst with its cause and fix, and the findings of
-the plan's review, with the tests and runs that cover them, are in doc/design_review.rst.
+the plan's review, with the tests and runs that cover them, are in doc/design_review.rst. The runs of
+each block's shortest bench at the crossings of the corners (`make -j3 crossings`) are in
+doc/corners.rst.
 
 ## Cost
 
