@@ -98,3 +98,18 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        second run and the run was void.
      - Both records in one transient run: the tone, then the tone again with the square wave
        switched on at the start of its lead-in.
+   * - lsb_cell
+     - The common-source node dipped 71 to 107 mV at each switch, twice the 50 mV budget, because
+       the MSB-sized switch pair feeds its gate swing into a node that carries only 8 uA.
+     - A MIM capacitor from the node to AVDD, with the switch pair and the driver unchanged.
+   * - lsb_cell
+     - A 134 fF hold capacitor stretched the settling of the 7 to 8 step at tt from 0.57 to
+       2.79 ns, because the charge it holds moves with the output level through the switch's
+       output conductance.
+     - 35 fF, which keeps the dip within 28 mV and settles the step in 0.70 ns.
+   * - lsb_cell
+     - On the core with the drawn msb_cell the 7 to 8 step fell 5.4 LSB below code 8 before it
+       rose, because the drawn latch and driver carry about 16 fF of wiring on Q and QB and
+       switched about 110 ps after the LSB cells, which had none.
+     - The LSB cell carries the drawn cell's wire loads on Q, QB, GP, GN, its common-source node
+       and its outputs.
