@@ -71,12 +71,16 @@ test: build pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
+# every configuration in signoff/; each runs even if another fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # datasheet from the last whole run, RUN names it (date and command)
 datasheet: $(VENV)/ready
-	$(PYTHON) doc/datasheet.py build/signoff/bhadac/spec/values.csv signoff/bhadac.limits.toml doc/datasheet.md --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py build/signoff/bhadac/spec/values.csv signoff/bhadac.limits.toml doc/datasheet.md --run "$(RUN)" \
+		--cell build/signoff/msb_cell/spec/values.csv signoff/msb_cell.limits.toml
 
 clean:
 	rm -rf $(BUILD)
