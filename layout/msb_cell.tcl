@@ -25,15 +25,23 @@ proc pin {name layer x y} {
 }
 
 # one device from the kit's generator, its origin on the centre of its guard ring;
-# gate is top, bottom or both, the side of its poly contacts
-proc dev {name model w l x y gate} {
+# gate is top, bottom or both, the side of its poly contacts; a shared ring side towards
+# the axis gets its contacts from the neighbour only, as two rows of them would collide;
+# metal is the strips that keep the generator's metal1 (none, inner, outer or both), the
+# others are on local interconnect only
+proc dev {name model w l x y gate {shared 0} {metal both}} {
     global D made
     switch $gate {
         top {set opts {topc 1 botc 0}}
         bottom {set opts {topc 0 botc 1}}
         both {set opts {topc 1 botc 1}}
     }
-    set key "$model $w $l $gate"
+    if {$shared} { lappend opts {*}[expr {$x < 0 ? "grc 0" : "glc 0"}] }
+    # the generator's source is the right strip
+    set right [expr {$metal eq "both" || ($metal eq "inner") == ($x < 0) && $metal ne "none"}]
+    set left [expr {$metal eq "both" || ($metal eq "inner") == ($x > 0) && $metal ne "none"}]
+    lappend opts viasrc [expr {$right ? 100 : 0}] viadrn [expr {$left ? 100 : 0}]
+    set key "$model $w $l $opts"
     if {![info exists made($key)]} {
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 1 {*}$opts]
     }
@@ -52,7 +60,13 @@ proc dev {name model w l x y gate} {
     set s [= {$l/2.0 + 0.145}]
     array set D [list $name,x $x $name,l [= {$x - $s}] $name,r [= {$x + $s}] $name,b $b $name,t $t \
         $name,gy $gy $name,rw [= {$l/2.0 + 0.715}] $name,rt [= {$y + $hh}] $name,rb [= {$y - $hh}]]
+    global M
+    if {[string match *viasrc* $opts]} {
+        if {[dict get $opts viasrc]} { lappend M [list [= {$x + $s}] $b $t] }
+        if {[dict get $opts viadrn]} { lappend M [list [= {$x - $s}] $b $t] }
+    }
 }
+set M {}
 
 # strip of a device by side, l or r
 proc sx {name side} { global D; return $D($name,$side) }
@@ -164,164 +178,297 @@ proc si {name io} {
     if {($io eq "inner") == $left} { return $D($name,r) }
     return $D($name,l)
 }
-proc jumper {a b y} { hw metal1 $y [si $a inner] [si $b outer] 0.23 }
-proc link {xm xs y} { via1 $xs $y; via2 $xm $y; hw metal2 $y $xs $xm 0.32 }
 
-# levels under the driver, gate tracks and vss above it
+# vias of the latch and driver with smaller pads: via1 low enough to fit between a gate
+# contact and a rail, via2 and via3 for stacks that sit on longer lines
+proc via1s {x y} {
+    r metal1 [= {$x - 0.16}] [= {$y - 0.13}] [= {$x + 0.16}] [= {$y + 0.13}]
+    r metal2 [= {$x - 0.16}] [= {$y - 0.13}] [= {$x + 0.16}] [= {$y + 0.13}]
+    sq via1 $x $y 0.26
+}
+proc via2s {x y} { sq metal2 $x $y 0.37; sq metal3 $x $y 0.36; sq via2 $x $y 0.28 }
+proc via3s {x y} { sq metal3 $x $y 0.38; sq metal4 $x $y 0.38; sq via3 $x $y 0.32 }
+proc stacks {x y} { via1s $x $y; via2s $x $y }
+
+# metal1 bar between two strips, with a contact on each strip that has no metal1 of its
+# own; touch joins such a strip to a wire that ends elsewhere
+proc touch {x y} {
+    global M
+    foreach m $M {
+        lassign $m xm b t
+        if {abs($xm - $x) < 0.01 && $y > $b && $y < $t} { return }
+    }
+    sq mcon $x $y 0.17
+}
+proc link {x1 x2 y} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    hw metal1 $y [= {$x1 - 0.145}] [= {$x2 + 0.145}] 0.23
+    touch $x1 $y
+    touch $x2 $y
+}
+
+# a device by the foot or the head of its ring, gate contacts on one side
+proc reach {model w} { expr {$w / 2.0 + ([string match p* $model] ? 0.655 : 0.63)} }
+proc foot {name model w l x y gate shared metal} {
+    dev $name $model $w $l $x [= {$y + [reach $model $w]}] $gate $shared $metal
+}
+proc head {name model w l x y gate shared metal} {
+    dev $name $model $w $l $x [= {$y - [reach $model $w]}] $gate $shared $metal
+}
+
+# a source strip to its rail from its nearer end, tied to every ring side it crosses
+proc up {name io y_rail} {
+    global D
+    set x [si $name $io]
+    touch $x [= {$D($name,t) - 0.1}]
+    vw metal1 $x [= {$D($name,t) - 0.215}] $y_rail 0.29
+    if {$D($name,rt) < $y_rail - 0.2} { mcon $x $D($name,rt) }
+}
+proc down {name io y_rail} {
+    global D
+    set x [si $name $io]
+    touch $x [= {$D($name,b) + 0.1}]
+    vw metal1 $x $y_rail [= {$D($name,b) + 0.215}] 0.29
+    if {$D($name,rb) > $y_rail + 0.2} { mcon $x $D($name,rb) }
+}
+
+# levels: tracks under the driver, vss between the driver and the latch's nfets, a channel
+# of one track between the latch's nfets and pfets, dvdd on top
 set y_gp [= {$y_s + 4.2}]
 set y_voff [= {$y_gp + 0.6}]
 set y_vlow [= {$y_voff + 0.6}]
-set y_cb [= {$y_vlow + 0.6}]
-set y_pulse [= {$y_cb + 3.9}]
-set y_q2 [= {$y_pulse + 0.6}]
-set y_qb2 [= {$y_q2 + 0.6}]
-set y_vss [= {$y_qb2 + 0.9}]
+set y_vss [= {$y_vlow + 0.6 + 3.26}]
+set y_gate [= {$y_vss - 0.51}]
+set y_nt [= {$y_vss + 2.56}]
+set y_mid [= {$y_nt + 0.3}]
+set y_pb [= {$y_nt + 0.6}]
+set y_pj [= {$y_pb + 0.95}]
+set y_dvdd [= {$y_pb + 4.81}]
+set top [= {$y_dvdd + 0.3}]
+
+# columns on the pitch where neighbouring rings coincide, the q half on the left and the
+# qb half on the right, from the axis: keeper, pass gates, data inverter, pulse inverter;
+# the keepers meet on the axis, so that q and qb cross each other only there. Under
+# them the driver in the order of its shared strips; the voff pull-up beside the pulse
+# inverter, whose gate it shares. Strips on q, qb, gp and gn are local interconnect
+# only, which halves their capacitance for a few ohms; the others keep their metal1
+set pitch 1.58
+foreach s {-1 1} inv {data datab} pass {passq passqb} keep {keepq keepqb} tag {p n} \
+        wp {3.5 3} wn {1.3 1} {
+    set x1 [= {$s * 0.5 * $pitch}]
+    set x2 [= {$s * 1.5 * $pitch}]
+    set x3 [= {$s * 2.5 * $pitch}]
+    set x4 [= {$s * 3.5 * $pitch}]
+    set x4n [= {$s * (3.0 * $pitch + 0.965)}]
+    set xp [= {$s * 9.1}]
+    set first [expr {$s > 0}]
+    foot ${keep}p pfet_01v8 0.42 0.15 $x1 $y_pb bottom $first none
+    foot ${pass}p pfet_01v8 3 0.15 $x2 $y_pb top 1 outer
+    foot ${inv}p pfet_01v8 $wp 0.15 $x3 $y_pb bottom 1 both
+    foot pulsep$tag pfet_01v8 1 0.15 $x4 $y_pb bottom 1 both
+    head ${keep}n nfet_01v8 0.42 0.15 $x1 $y_nt top $first none
+    foot ${pass}n nfet_01v8 0.6 0.15 $x2 $y_vss bottom 1 outer
+    foot ${inv}n nfet_01v8 $wn 0.15 $x3 $y_vss top 1 both
+    head pulsen$tag nfet_01v8 0.42 0.5 $x4n $y_nt top 1 both
+    head pullupp$tag pfet_01v8 0.42 0.5 $xp $y_nt top 0 none
+    head pullupn$tag nfet_01v8_lvt 2 0.15 $x1 $y_vss top $first inner
+    head pulldown$tag nfet_01v8_lvt 1.5 0.15 $x2 $y_vss top 1 outer
+    head assistb$tag nfet_01v8_lvt 2 0.15 $x3 $y_vss top 1 both
+    head assista$tag nfet_01v8_lvt 2 0.15 $x4 $y_vss top 1 inner
+
+    # sources to the rails, drains joined at the foot of the pfets and the head of the nfets
+    up ${keep}p inner $y_dvdd
+    up ${inv}p outer $y_dvdd
+    up pulsep$tag inner $y_dvdd
+    down ${keep}n inner $y_vss
+    down ${inv}n outer $y_vss
+    down pulsen$tag inner $y_vss
+    link [si ${keep}p outer] [si ${pass}p inner] $y_pj
+    link [si ${pass}p outer] [si ${inv}p inner] $y_pj
+    # the keeper's strip is high and the pass gate's low, so the jumper steps
+    set xk [si ${keep}n outer]
+    set xq [si ${pass}n inner]
+    set xs [= {$s * 1.85}]
+    set y_k [= {$y_vss + 1.6}]
+    set y_q [= {$y_vss + 1.05}]
+    hw metal1 $y_k [= {$xk - $s * 0.145}] $xs 0.23
+    vw metal1 $xs $y_k $y_q 0.32
+    hw metal1 $y_q $xs [= {$xq + $s * 0.145}] 0.23
+    touch $xk $y_k
+    touch $xq $y_q
+    link [si ${pass}n outer] [si ${inv}n inner] [= {$y_vss + 1.1}]
+    vw metal1 [= {$s * 2.0 * $pitch}] [= {$y_vss + 1.1}] $y_pj 0.23
+
+    # gates across the channel
+    vw metal1 $x1 $D(${keep}n,gy) $D(${keep}p,gy) 0.29
+    vw metal1 $x3 $D(${inv}n,gy) $D(${inv}p,gy) 0.29
+    vw metal1 $x4 $y_mid $D(pulsep$tag,gy) 0.29
+    vw metal1 $x4n $D(pulsen$tag,gy) $y_mid 0.29
+    hw metal1 $y_mid $x4 $x4n 0.29
+
+    # the keeper's gate line goes on down to the nmos pull-up of the gate line under it,
+    # as the output line beside it steps outward there; on the left on metal3 down to the
+    # ckb line, so that the two keepers' lines face each other on different metals there,
+    # and both cross the ckb line on metal2
+    if {$s < 0} {
+        set y_k2 [= {$y_vss + 1.0}]
+        vw metal3 $x1 $y_k2 $D(${keep}n,gy) 0.3
+        via2s $x1 $y_k2
+        vw metal2 $x1 $y_gate $y_k2 0.3
+        via1s $x1 $y_gate
+    } else {
+        via1s $x1 $D(${keep}n,gy)
+        vw metal2 $x1 $y_gate $D(${keep}n,gy) 0.3
+        via1s $x1 $y_gate
+    }
+
+    # pass gates to ck and ckb on metal4, which no other wire of the latch uses; ckb's
+    # stacks stand off the output lines beside the pass gates
+    foreach y [list $D(${pass}p,gy) $D(${pass}n,gy)] n {p n} {
+        set xv $x2
+        if {$n eq "n"} {
+            set xv [= {$s * 2.0}]
+            hw metal1 $y $x2 $xv 0.23
+        }
+        via1s $xv $y
+        via2 $xv $y
+        via3s $xv $y
+    }
+
+    # the output line of this half, from the pfets' jumper down to the driver's gates,
+    # stepping outward below the nfets' jumper, off the other keeper's gate line
+    set y_z [= {$y_vss + 1.3}]
+    set x_low [= {$s * 2.9}]
+    via1s $xs $y_pj
+    via1s $xs $y_z
+    vw metal2 $xs $y_z $y_pj 0.3
+    hw metal2 $y_z $xs $x_low 0.3
+    vw metal2 $x_low $y_gate $y_z 0.3
+    hw metal2 $y_gate $x2 $x3 0.26
+    via1s $x2 $y_gate
+    via1s $x3 $y_gate
+
+    # along the gate contacts of its own row, q at the pfets' on metal2 and qb at the
+    # nfets' on metal3, to the pulse inverter and across to the other keeper, whose gate
+    # line goes on down to the other half's nmos pull-up of the gate line
+    if {$s < 0} {
+        set y_line $D(${keep}p,gy)
+        set x_end $x4
+        hw metal2 $y_line $x_end [= {-$x1}] 0.3
+        via1s $x_end $y_line
+        via1s [= {-$x1}] $y_line
+    } else {
+        set y_line $D(${keep}n,gy)
+        set x_end $x4n
+        hw metal3 $y_line $x_end [= {-$x1}] 0.3
+        via2s $xs $y_line
+        stacks $x_end $y_line
+        stacks [= {-$x1}] $y_line
+    }
+
+    # pulse to the assist device under the pulse inverter
+    set xb [= {$s * 6.2}]
+    set y_bn [= {$y_vss + 1.56}]
+    foreach {strip y} [list [si pulsep$tag outer] $y_pj [si pulsen$tag outer] $y_bn] {
+        hw metal1 $y [= {$strip - $s * 0.145}] $xb 0.23
+        touch $strip $y
+        via1s $xb $y
+    }
+    vw metal2 $xb $y_gate $y_pj 0.3
+    via1s $xb $y_gate
+    hw metal1 $y_gate $xb $x4 0.23
+
+    # voff pull-up: gate from the pulse inverter's, drain down to the driver's gate line,
+    # source and well down to voff
+    set name pullupp$tag
+    hw metal1 $D($name,gy) $x4n $xp 0.23
+    set xg2 [si $name inner]
+    set xv [si $name outer]
+    set y_s2 [= {$D($name,b) + 0.2}]
+    touch $xg2 $y_s2
+    via1s $xg2 $y_s2
+    vw metal2 $xg2 [= {$y_vss - 2.5}] $y_s2 0.3
+    touch $xv $y_s2
+    vw metal1 $xv $D($name,rb) [= {$y_s2 + 0.115}] 0.29
+    mcon $xv $D($name,rb)
+    set y_v2 [= {$D($name,rb) - 0.3}]
+    vw metal1 $xv $y_v2 $D($name,rb) 0.29
+    via1s $xv $y_v2
+    set y_v3 [= {$y_vlow + 0.45}]
+    vw metal2 $xv $y_v3 $y_v2 0.3
+    via1s $xv $y_v3
+    vw metal1 $xv $y_voff $y_v3 0.23
+    via1s $xv $y_voff
+
+    # driver strips: gate line, vlow, assist node, gate line again; the two gate line
+    # pieces joined on metal2 under the driver's gates
+    set y_b [= {$y_vss - 2.1}]
+    set y_l [= {$y_vss - 2.5}]
+    link [si pullupn$tag outer] [si pulldown$tag inner] $y_b
+    link [si pulldown$tag outer] [si assistb$tag inner] $y_b
+    link [si assistb$tag outer] [si assista$tag inner] [= {$y_vss - 1.5}]
+    set xa [si assista$tag outer]
+    set xo [= {$s * 6.65}]
+    hw metal1 $y_l [= {$xa - $s * 0.145}] $xo 0.23
+    touch $xa $y_l
+    via1s $xo $y_l
+    set xg [= {$s * $pitch}]
+    hw metal2 $y_l $xg $xg2 0.3
+    via1s $xg $y_l
+    vw metal1 $xg $y_gp $y_b 0.23
+    via1s $xg $y_gp
+    set xl [= {$s * 2.0 * $pitch}]
+    vw metal1 $xl $y_vlow $y_b 0.23
+    via1s $xl $y_vlow
+
+    # switch gate, the track and its drop mirror those of the other side
+    set xw [= {$s * 0.89}]
+    hw metal2 $y_gp $xg $xw 0.3
+    vw metal2 $xw $D(switch$tag,gy) $y_gp 0.32
+    via1 $xw $D(switch$tag,gy)
+}
+
+# voff to the nmos pull-ups' shared strips on the axis
+link [si pullupnp inner] [si pullupnn inner] [= {$y_vss - 2.1}]
+vw metal1 0 $y_voff [= {$y_vss - 2.1}] 0.23
+via1s 0 $y_voff
 foreach y [list $y_voff $y_vlow] port {VOFF VLOW} {
     hw metal2 $y [= {-$edge}] $edge
     pin $port metal2 [= {-$edge + 0.2}] $y
 }
 
-# driver nfets, rings on vss; outer to inner pull-up, pull-down, assist stack
-foreach side {-1 1} tag {p n} q {Q QB} {
-    set y_q [expr {$q eq "Q" ? $y_q2 : $y_qb2}]
-    set y_qb [expr {$q eq "Q" ? $y_qb2 : $y_q2}]
-    foreach {base w pos y_gate} [list pullupn 2 3.5 $y_qb pulldown 1.5 2.5 $y_q assistb 2 1.5 $y_q assista 2 0.5 $y_pulse] {
-        set x [= {$side * $pos * 2.5}]
-        set name $base$tag
-        dev $name nfet_01v8_lvt $w 0.15 $x [= {$y_cb + $w/2.0 + 0.63}] top
-        foreach dx {-0.79 0.79} {
-            mcon [= {$x + $dx}] $D($name,rt)
-            vw metal1 [= {$x + $dx}] $D($name,rt) $y_vss 0.29
-        }
-        vw metal1 $x $D($name,gy) [= {$y_gate + 0.1}] 0.29
-        via1 $x $y_gate
-    }
-    set y_j [= {$y_cb + 0.475 + 0.4}]
-    jumper pullupn$tag pulldown$tag $y_j
-    jumper pulldown$tag assistb$tag $y_j
-    jumper assistb$tag assista$tag $y_j
-    foreach {name io y} [list pullupn$tag outer $y_voff pulldown$tag outer $y_gp assistb$tag outer $y_vlow assista$tag inner $y_gp] {
-        vw metal1 [si $name $io] $y [= {$D($name,b) + 0.1}] 0.23
-        via1 [si $name $io] $y
-    }
-
-    # voff pull-up in its own well on voff
-    set x [= {$side * 4.8}]
-    set name pullupp$tag
-    dev $name pfet_01v8 0.42 0.5 $x [= {$y_gp - 1.8}] bottom
-    vw metal1 [si $name outer] [= {$D($name,t) - 0.1}] $y_voff 0.23
-    vw metal1 [si $name inner] [= {$D($name,t) - 0.1}] $y_gp 0.23
-    via1 [si $name outer] $y_voff
-    via1 [si $name inner] $y_gp
-    set xr [= {$x + $side * 0.965}]
-    mcon $xr $D($name,rt)
-    hw metal1 $D($name,rt) $xr [si $name outer] 0.29
-    stack $x $D($name,gy)
-    vw metal3 $x $D($name,gy) $y_q 0.3
-    via2 $x $y_q
-
-    # switch gate, the track and its drop mirror those of the other side
-    set xs [= {$side * 0.89}]
-    hw metal2 $y_gp [= {[si pulldown$tag outer] - $side * 0.16}] [= {$xs + $side * 0.16}] 0.3
-    vw metal2 $xs $D(switch$tag,gy) $y_gp 0.32
-    via1 $xs $D(switch$tag,gy)
+# data_b across the channel to the data inverter on metal4, off the metals of the output
+# lines; d from the top edge to the data_b inverter's gate contact at the foot of the
+# pfets
+set xdb [= {2.0 * $pitch}]
+foreach x [list $xdb [= {-2.5 * $pitch}]] {
+    via1s $x $y_mid
+    via2 $x $y_mid
+    via3s $x $y_mid
 }
-hw metal2 $y_q2 -6.46 8.91
-hw metal2 $y_qb2 -8.91 6.46
+hw metal4 $y_mid [= {-2.5 * $pitch}] $xdb 0.3
+set xd [= {3.0 * $pitch}]
+vw metal2 $xd $D(databp,gy) $top 0.3
+hw metal2 $D(databp,gy) [= {2.5 * $pitch}] $xd 0.3
+via1s [= {2.5 * $pitch}] $D(databp,gy)
+pin D metal2 $xd [= {$top - 0.05}]
 
-# latch and pulse inverters: pfets under dvdd, nfets over vss, channel of gate tracks between
-set y_ckb [= {$y_vss + 3.0}]
-set y_d [= {$y_ckb + 0.6}]
-set y_datab [= {$y_d + 0.6}]
-set y_qb [= {$y_datab + 0.6}]
-set y_q [= {$y_qb + 0.6}]
-set y_ck [= {$y_q + 0.6}]
-set y_dvdd [= {$y_vss + 10.4}]
-hw metal1 $y_vss [= {-$edge}] $edge 0.6
+# rails, the pfets' well, clock lines across the cell
+hw metal1 $y_vss [= {-$edge}] $edge 0.36
 hw metal1 $y_dvdd [= {-$edge}] $edge 0.6
+foreach c {0.5 1.5 2.5 3.5} {
+    foreach s {-1 1} { mcon [= {$s * $c * $pitch}] $y_vss }
+}
+mcon [= {-2.5 * $pitch}] $y_dvdd
 pin VSS metal1 [= {-$edge + 0.2}] $y_vss
 pin DVDD metal1 [= {-$edge + 0.2}] $y_dvdd
-r nwell -10.3 [= {$y_dvdd - 5.1}] 10.3 [= {$y_dvdd + 0.3}]
-
-# columns outer to inner: pulse inverter, keeper, pass gates, data inverter
-foreach side {-1 1} {
-    if {$side < 0} {
-        set cols {pulsep keepq passq data}
-        set inputs [list $y_q $y_qb {} $y_datab]
-        set wp {1 0.42 3 3.5}
-        set wn {0.42 0.42 0.6 1.3}
-    } else {
-        set cols {pulsen keepqb passqb datab}
-        set inputs [list $y_qb $y_q {} $y_d]
-        set wp {1 0.42 3 3}
-        set wn {0.42 0.42 0.6 1}
-    }
-    foreach col $cols pos {3.5 2.5 1.5 0.5} w_p $wp w_n $wn y_in $inputs {
-        set x [= {$side * $pos * 2.6}]
-        set l_n [expr {$pos == 3.5 ? 0.5 : 0.15}]
-        dev ${col}p pfet_01v8 $w_p 0.15 $x [= {$y_dvdd - $w_p/2.0 - 0.655}] bottom
-        dev ${col}n nfet_01v8 $w_n $l_n $x [= {$y_vss + $w_n/2.0 + 0.63}] top
-        foreach dev_name [list ${col}p ${col}n] y_rail [list $y_dvdd $y_vss] {
-            foreach dx [list [= {-$D($dev_name,rw)}] $D($dev_name,rw)] { mcon [= {$x + $dx}] $y_rail }
-        }
-        if {$y_in eq ""} {
-            vw metal1 $x $D(${col}n,gy) [= {$y_ckb + 0.1}] 0.29
-            vw metal1 $x [= {$y_ck - 0.1}] $D(${col}p,gy) 0.29
-            via1 $x $y_ckb
-            via1 $x $y_ck
-        } else {
-            vw metal1 $x $D(${col}n,gy) $D(${col}p,gy) 0.29
-            via1 $x $y_in
-        }
-    }
-}
-
-# sources to the rails, drains joined by metal3, pass gates joined to their neighbours
-foreach side {-1 1} tag {q qb} q {Q QB} {
-    set y_out [expr {$q eq "Q" ? $y_q : $y_qb}]
-    set y_out2 [expr {$q eq "Q" ? $y_q2 : $y_qb2}]
-    set pulse [expr {$side < 0 ? "pulsep" : "pulsen"}]
-    set data [expr {$side < 0 ? "data" : "datab"}]
-    foreach col [list $pulse keep$tag $data] drain {outer inner outer} {
-        set source [expr {$drain eq "outer" ? "inner" : "outer"}]
-        vw metal1 [si ${col}p $source] [= {$D(${col}p,t) - 0.1}] $y_dvdd 0.23
-        vw metal1 [si ${col}n $source] $y_vss [= {$D(${col}n,b) + 0.1}] 0.23
-        set xm [si ${col}p $drain]
-        set y_top [= {$D(${col}p,t) - 0.16}]
-        set y_bottom [= {$D(${col}n,b) + 0.16}]
-        link $xm [si ${col}p $drain] $y_top
-        link $xm [si ${col}n $drain] $y_bottom
-        if {$col eq $pulse} {
-            set y_bottom $y_pulse
-            via2 $xm $y_pulse
-            hw metal2 $y_pulse $xm [= {$side * 1.41}]
-        } elseif {$col eq "keep$tag"} {
-            set y_bottom $y_out2
-            via2 $xm $y_out
-            via2 $xm $y_out2
-        } elseif {$col eq "datab"} {
-            via2 $xm $y_datab
-        }
-        vw metal3 $xm $y_bottom $y_top 0.3
-    }
-    set y_t [= {$y_dvdd - 0.475}]
-    set y_b [= {$y_vss + 0.475}]
-    jumper keep${tag}p pass${tag}p [= {$y_t - 0.21}]
-    jumper pass${tag}p ${data}p [= {$y_t - 1.5}]
-    jumper keep${tag}n pass${tag}n [= {$y_b + 0.21}]
-    jumper pass${tag}n ${data}n [= {$y_b + 0.21}]
-}
-
-# gate tracks of the latch
-hw metal2 $y_ck [= {-$edge}] 4.06
-hw metal2 $y_ckb [= {-$edge}] 4.06
-hw metal2 $y_d 1.14 $edge
-hw metal2 $y_datab -1.46 1.705
-hw metal2 $y_qb -6.66 9.26
-hw metal2 $y_q -9.26 6.66
-pin CK metal2 [= {-$edge + 0.2}] $y_ck
-pin CKB metal2 [= {-$edge + 0.2}] $y_ckb
-pin D metal2 [= {$edge - 0.2}] $y_d
+r nwell [= {-3.5 * $pitch - 1.055}] [= {$y_pb - 0.265}] [= {3.5 * $pitch + 1.055}] $top
+set y_ck $D(passqp,gy)
+set y_ckb $D(passqn,gy)
+hw metal4 $y_ck [= {-$edge}] $edge 0.3
+hw metal4 $y_ckb [= {-$edge}] $edge 0.3
+pin CK metal4 [= {-$edge + 0.2}] $y_ck
+pin CKB metal4 [= {-$edge + 0.2}] $y_ckb
 
 file mkdir build/layout
 gds write build/layout/msb_cell.gds
