@@ -15,6 +15,7 @@ LAYERS = [
     (68, 20, "metal1", 0x42a5f5, 0x1565c0, 9),
     (69, 20, "metal2", 0xffa726, 0xe65100, 10),
     (70, 20, "metal3", 0x78909c, 0x37474f, 11),
+    (71, 20, "metal4", 0xec407a, 0x880e4f, 12),
 ]
 NOTES = (1000, 0)
 WIDTH, HEIGHT = 800, 800
@@ -43,8 +44,8 @@ def main():
 
     # block names beside the cell, layer key under them
     x = box.right + 2.0
-    for text, y in [("latch and pulse inverters, DVDD", 50.6), ("driver, VOFF pull-ups", 40.0),
-                    ("switch pair in its own n-well", 31.6), ("cascode", 25.2),
+    for text, y in [("latch pfets, DVDD", 46.4), ("latch nfets, VOFF pull-ups", 42.2),
+                    ("driver", 39.2), ("switch pair in its own n-well", 31.6), ("cascode", 25.2),
                     ("2 x 4 unit sources in a ring", 20.0), ("of dummies, AVDD n-well", 18.6)]:
         note(top, layout, text, x, y)
     y = 16.0
