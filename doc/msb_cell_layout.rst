@@ -13,9 +13,10 @@ Floorplan
 ---------
 
 The devices are placed mirror-symmetric about the cell's vertical axis, x = 0. The wiring of the
-array, the cascode, the switch pair, GP and GN, and OUTP and OUTN is symmetric too; the latch's
-tracks and the entries of the bias and supply lines are not. Every device has its own guard ring
-from the generator. Coordinates below are the cell's own, in um.
+array, the cascode, the switch pair, GP and GN, and OUTP and OUTN is symmetric too, and so is the
+latch's wiring next to the axis, but for the metal of one keeper's gate line and the two output
+lines named below; the entries of D and of the bias and supply lines are not. Every device has
+its own guard ring from the generator. Coordinates below are the cell's own, in um.
 
 The eight unit sources sit in a 2 x 4 group at the bottom of the cell, inside a ring of sixteen
 dummies, on a pitch of 3.43 um by 6.66 um where neighbouring guard rings coincide. The group's
@@ -29,16 +30,37 @@ the array, in its own ring on AVDD, with its n-well joined to the array's. The s
 above it, two mirror images that share the ring side on the axis. Their n-well is separate from
 the AVDD well (1.32 um away) and is tied by contacts on that shared ring side to the metal1 plate
 that joins the two sources, so that the common-source node is the plate and a metal1 drop of
-2.8 um to the cascode's drain. OUTP and OUTN leave the outer strips on metal3 at the same height, to the
-left and right edges.
+2.8 um to the cascode's drain. OUTP and OUTN leave the outer strips on metal3 at the same height,
+to the left and right edges.
 
-The driver's eight lvt nfets form a row above the switches, the pull-ups, pull-downs and assist
-stacks for GP on the left and their mirror images for GN on the right. GP and GN run on one metal2
-track, each half to its own switch gate, as mirror images. The two pfet pull-ups have their bodies
-on VOFF in the schematic, so each sits in its own n-well on VOFF beside the switch pair. The latch
-and the pulse inverters are on top: eight columns, each a pfet under the DVDD rail and an nfet over
-the VSS rail, with the gate tracks (CK, CKB, D, data_b, Q, QB) between the two rows. Their pfets
-share one n-well on DVDD, and every nfet's ring is a substrate tap on VSS.
+The latch and the driver stand on columns on a 1.58 um pitch, where the rings of neighbouring
+devices coincide and only the device nearer the axis draws contacts on the shared side. From the
+axis outward, the left half holds the keeper, the pass gates, the data inverter and the pulse
+inverter of Q, and the right half those of QB, pfets in a row under the DVDD rail and nfets in a
+row over the VSS rail, with a channel of 0.6 um between them. The two keepers meet on the axis,
+so that Q and QB cross each other only there, each through the other keeper's gate line. The
+driver's row lies under the VSS rail, from the axis the nmos pull-up of the gate line, the
+pull-down and the two assist devices, the order in which neighbouring devices share a strip.
+Each keeper's gate line goes on down to the nmos pull-up under it, which takes the same signal,
+and each pulse inverter drives the outer assist device straight below it. The VOFF pull-ups sit
+beside the pulse inverters, whose gate they share, each in its own n-well on VOFF 1.27 um from
+the pfets' well.
+
+Each output line runs on metal2 from the jumper of its pfets' drains down to the driver's gates,
+and steps outward below the nfets' jumper, away from the other keeper's gate line. Q runs along
+the pfets' gate contacts on metal2 to its pulse inverter and to the gate of the right keeper, and
+QB along the nfets' gate contacts on metal3 to its pulse inverter and to the gate of the left
+keeper. The left keeper's gate
+line is on metal3 above the CKB line and the right one on metal2, so that the two face each other
+on different metals; both cross the CKB line on metal2. Data_b crosses the channel on metal4
+between the two output lines, and D comes in from the top edge. CK and CKB run across the cell on metal4, which no other wire of the
+latch uses, CK over the tops of the pass pfets and CKB along the feet of the pass nfets.
+
+The source and drain strips on Q, QB, GP and GN are local interconnect without the generator's
+metal1, which halves their capacitance; every other strip keeps its metal1. The
+capacitance-only extraction does not see the strips' resistance. A what-if that adds it, 12.8
+ohm per square over a third of each bare strip, to the extracted netlist raises the slow_cold
+delay of ``dvdd_step`` by 0.7 ps and leaves its sensitivity at 30.6 ps.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +73,10 @@ share one n-well on DVDD, and every nfet's ring is a substrate tap on VSS.
      - 21.80 um
      - x from -10.90 to 10.90
    * - height
-     - 57.89 um
-     - y from -3.595 to 54.295
+     - 52.72 um
+     - y from -3.595 to 49.125
    * - area
-     - 1262 um2
+     - 1149 um2
      - msb_cell.area_um2
 
 Ports
@@ -76,24 +98,24 @@ Each port is a label on metal in the top cell, at the cell's edge.
      - stub to the left side of the array's ring
    * - DVDD
      - metal1
-     - (-10.70, 54.00)
+     - (-10.70, 48.825)
      - rail across the top of the cell
    * - VSS
      - metal1
-     - (-10.70, 43.60)
+     - (-10.70, 40.855)
      - rail across the cell between the latch and the driver
    * - CK
-     - metal2
-     - (-10.70, 49.60)
-     - track from the left edge to the pass pfets
+     - metal4
+     - (-10.70, 47.81)
+     - line across the cell over the pass pfets
    * - CKB
-     - metal2
-     - (-10.70, 46.60)
-     - track from the left edge to the pass nfets
+     - metal4
+     - (-10.70, 41.365)
+     - line across the cell along the feet of the pass nfets
    * - D
      - metal2
-     - (10.70, 47.20)
-     - track from the right edge to the data inverter
+     - (4.74, 49.075)
+     - line from the top edge to the data_b inverter's gate
    * - VBP
      - metal2
      - (-10.70, 9.99)
@@ -119,13 +141,146 @@ Each port is a label on metal in the top cell, at the cell's edge.
      - (10.65, 29.60)
      - line from the right switch's drain to the right edge
 
+Wiring
+------
+
+``signoff extract signoff/msb_cell.toml msb_cell`` writes build/extracted/msb_cell.spice, with
+the eight unit sources as eight devices of W = 5 um and L = 2 um and the schematic's net names,
+so that benches probe xcell.common_source, xcell.cascode_source, xcell.gp, xcell.gn, xcell.q and
+xcell.qb. The table sums its capacitors for each net, run on 2026-12-21 on the first layout
+(layout/msb_cell.tcl of commit 1899e97) and on this one. The sums include the devices' own strips
+and gate contacts, about 2.7 fF on Q as estimated from extractions of the single devices, which
+the schematic does not have. The aim was about 6 fF on Q and QB and about 2 fF on data, data_b and
+the pulse nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - net
+     - first layout, fF
+     - this layout, fF
+     - aim, fF
+   * - q
+     - 16.28
+     - 6.66
+     - about 6
+   * - qb
+     - 15.68
+     - 6.90
+     - about 6
+   * - xlatch_data
+     - 4.26
+     - 3.04
+     - about 2
+   * - xlatch_data_b
+     - 5.87
+     - 4.72
+     - about 2
+   * - xdriver_gp_pulse_b
+     - 4.13
+     - 1.66
+     - about 2
+   * - xdriver_gn_pulse_b
+     - 4.14
+     - 1.69
+     - about 2
+   * - gp
+     - 4.54
+     - 4.14
+     -
+   * - gn
+     - 4.53
+     - 4.15
+     -
+   * - common_source
+     - 10.51
+     - 10.49
+     -
+   * - q to qb
+     - 3.37
+     - 0.68
+     -
+   * - CK to q, to qb
+     - 1.34, 0.14
+     - 0.09, 0.08
+     - equal
+   * - CKB to q, to qb
+     - 0.27, 0.44
+     - 0.25, 0.32
+     - equal
+   * - all wiring of the cell
+     - 181.2
+     - 158.1
+     - msb_cell.wiring_fF
+
+Data_b stays above its aim because it crosses the cell, 7.1 um on metal4 from the data_b
+inverter to the data inverter's gate, and because its four strips and two gates bring about
+1.7 fF of their own. CKB still sees 0.07 fF more on QB than on Q; the parts of that difference
+were not separated.
+
+Timing
+------
+
+The design-time runs of bench/design.toml simulate this extraction. Each was run on 2026-12-21
+with ``signoff sim bench/design.toml dvdd_step --corner CORNER`` or ``... glitch --corner
+CORNER``. The first layout was run at slow_cold with ``dvdd_step`` only; its other corners and
+``glitch`` were not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 14 14 14
+
+   * - figure
+     - budget
+     - slow_cold
+     - tt
+     - fast_hot
+     - first layout, slow_cold
+   * - dvdd_step delay_ps
+     - at most 300
+     - 228.9
+     - 171.8
+     - 147.4
+     - 307.5
+   * - dvdd_step dvdd_sensitivity_ps
+     - at most 30
+     - 30.6
+     - 18.3
+     - 17.4
+     - 50.8
+   * - glitch msb_delay_rise_ps
+     -
+     - 238.5
+     - 183.9
+     - 146.8
+     - not run
+   * - glitch msb_delay_fall_ps
+     -
+     - 238.0
+     - 184.2
+     - 147.8
+     - not run
+   * - rise less fall
+     - within 5
+     - 0.5
+     - -0.3
+     - -1.0
+     - not run
+
+The sensitivity at slow_cold is 0.6 ps over its budget; this is open. What-ifs on copies of this
+slow_cold run's netlist, with the capacitors named set to zero and the rest unchanged, show where
+it comes from. From 30.6 ps, all capacitors on Q and QB at zero give 19.9 ps, the Q to QB
+coupling alone 28.1 ps, Q and QB to CK and CKB 29.8 ps and Q and QB to VOFF 30.1 ps. All
+capacitors on data, data_b and the pulse nodes at zero give 29.9 ps, and all on GP and GN
+29.5 ps. The remaining Q to QB coupling comes from the two crossings of the keeper loop, the
+keepers' gate lines facing each other across the axis, and the devices' own strips and gates.
+
 Checks
 ------
 
-Run on 2026-12-21 with ``make layout`` and then
-``signoff run signoff/msb_cell.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults -v``, which
-leaves out only the spec row, whose switching bench is not yet in the project. No corner bears on
-these checks. The run took 21 s of CPU.
+Run on 2026-12-21 with ``make layout`` and then ``signoff run signoff/msb_cell.toml``, which ends
+SIGNOFF PASS. The run took 53 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +295,21 @@ these checks. The run took 21 s of CPU.
        are not run
    * - lvs
      - pass
-     - 37 devices and 12 ports match; the sixteen shorted dummies are dropped
+     - 42 devices and 24 nets match uniquely: the 30 transistors left once the eight unit sources
+       merge and the sixteen shorted dummies are dropped, and the 12 ports
    * - pex
      - pass
-     - capacitance only, 181.2 fF of wiring (msb_cell.wiring_fF)
+     - capacitance only, 158.1 fF of wiring (msb_cell.wiring_fF)
+   * - spec
+     - pass
+     - cs_excursion of the extracted cell 17.51 mV at tt, 17.36 mV at slow_cold and 19.89 mV at
+       fast_hot, at most 50 mV
    * - faults
      - pass
      - tests/faults/switch_well_avdd.patch straps the switch well to AVDD; lvs fails on it
    * - lock
      - pass
      - signoff/msb_cell.limits.toml equals the locked file
-
-``signoff extract signoff/msb_cell.toml msb_cell`` writes the same netlist to
-build/extracted/msb_cell.spice. It holds the eight unit sources as eight devices of W = 5 um and
-L = 2 um, and keeps the schematic's net names, so that benches probe xcell.common_source,
-xcell.cascode_source, xcell.gp, xcell.gn, xcell.q and xcell.qb. Summed from its capacitors, the
-wiring on GP is 4.54 fF and on GN 4.53 fF, on OUTP 3.03 fF and on OUTN 3.04 fF, and on the
-common-source node 10.5 fF.
 
 Layout failures
 ---------------
@@ -178,7 +331,8 @@ placements before the cell was drawn.
        pads are larger.
    * - msb_cell layout
      - Guard rings 0.25 um apart broke difftap.3.
-     - Rings either coincide, on the pitch of identical devices, or stand at least 0.65 um apart.
+     - Rings either coincide or stand at least 0.65 um apart; where devices of different heights
+       share a ring side, only the one nearer the axis draws contacts on it.
    * - msb_cell layout
      - The n-well that joins the array's well to the cascode's was 0.02 um narrower than the
        cascode's own, and its notches broke nwell.2a in both decks (and hvi.5 in Magic).
@@ -196,3 +350,29 @@ placements before the cell was drawn.
      - lvs found VOFF shorted to GP and GN, because the well tie of each VOFF pull-up was taken at
        its ring's inner corner and crossed its GP strip.
      - The tie is taken at the outer corner, beside the VOFF strip.
+   * - msb_cell layout
+     - The first latch and driver were slow: Q and QB ran on full-width metal2 tracks side by side
+       at minimum pitch, CK ran next to Q only, and the pulse lines crossed the driver. The
+       extraction gave 16.3 fF on Q, 15.7 fF on QB and 1.34 fF from CK to Q against 0.14 fF to QB,
+       and dvdd_step at slow_cold gave a delay of 307.5 ps and a sensitivity of 50.8 ps.
+     - The floorplan above: keepers on the axis, each driver column under the latch column that
+       drives it, short output lines on separate metals, CK and CKB on metal4 and bare strips on
+       Q, QB, GP and GN. Q has 6.7 fF, QB 6.9 fF, and the delay is 228.9 ps.
+   * - msb_cell layout
+     - Bare strips on every latch and driver device hid about 10 ps of delay at slow_cold in their
+       resistance, which a what-if with the estimated resistance showed and the capacitance-only
+       extraction does not.
+     - Metal1 stays on every strip but those on Q, QB, GP and GN, where the what-if raises the
+       delay by 0.7 ps.
+   * - msb_cell layout
+     - The VOFF pull-ups' n-wells next to the pulse inverters broke nwell.2a against the pfets'
+       DVDD well.
+     - They stand 1.27 um off it, at x = -9.1 and 9.1.
+   * - msb_cell layout
+     - Full via1 pads between the driver's gate contacts and the VSS rail, and between the pass
+       nfets' gate contacts and strips, broke the metal1 spacing.
+     - A via1 pad of 0.32 um by 0.26 um in the latch and driver, and a VSS rail 0.36 um wide.
+   * - msb_cell layout
+     - The via stacks from the pass gates to the clock lines on metal4 broke m3.6 with their
+       small metal3 pads.
+     - Those stacks use the full via2 pad of 0.5 um.
