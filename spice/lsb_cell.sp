@@ -18,10 +18,10 @@ xhold common_source AVDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, holds
 xunit0 cascode_source VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat 0.25 v, 10 um2 for 1.5 % matching
 
 * wire loads of the drawn msb cell's latch, driver and switch pair, which this cell repeats
-cwire_q Q VSS 16f
-cwire_qb QB VSS 16f
-cwire_gp GP VSS 4.5f
-cwire_gn GN VSS 4.5f
+cwire_q Q VSS 7f
+cwire_qb QB VSS 7f
+cwire_gp GP VSS 4f
+cwire_gn GN VSS 4f
 cwire_common_source common_source VSS 10f
 cwire_outp OUTP VSS 3f
 cwire_outn OUTN VSS 3f
