@@ -269,6 +269,43 @@ clocked by clock_buffer on a quiet AVDD, with DVDD stepped down by 100 mV; the 1
 At slow_cold the latch and driver take 171 ps of the 300 ps budget and move by 18.9 ps for 100 mV,
 within the 30 ps budget.
 
+The same run with the drawn msb_cell extracted, on 2026-12-21 (``make dvdd_step``), after its latch
+and driver were redrawn. The first drawing, with about 16 fF of wiring on Q and QB, took 307.5 ps
+and moved 50.8 ps for 100 mV at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CK to gate crossing (ps)
+     - CLK to gate crossing (ps)
+     - change for -100 mV (ps)
+     - common-source excursion (mV)
+     - gate swing (V)
+   * - tt
+     - 171.8
+     - 438
+     - 18.3
+     - 17.0
+     - 0.737
+   * - slow_cold
+     - 228.9
+     - 555
+     - 30.6
+     - 16.9
+     - 0.676
+   * - fast_hot
+     - 147.4
+     - 383
+     - 17.4
+     - 19.3
+     - 0.811
+
+On the extracted cell the latch and driver stay within the 300 ps budget, but at slow_cold they move
+by 30.6 ps for 100 mV, 0.6 ps over the 30 ps budget that was set to keep the square wave's
+sidebands below -57 dBFS. The supply_spur row, which that budget serves, is judged on the extracted
+core at every corner. The miss is listed in signoff/pending.
+
 VLOW and VOFF under load (VLOW sink). A scratch deck of dac_bias alone with a dc current drawn from
 VOFF into VLOW, as the gates draw it, on 2026-12-20. All 38 cells toggling every period draw about
 80 to 92 uA. The off margin is the off switch's threshold less its Vsg.
@@ -305,7 +342,7 @@ At fast_hot the off margin falls to 0.234 V at the 240 uA stress load, below the
 budget; at the 92 uA that all cells draw it is about 0.30 V.
 
 Switching of one cell (LSB common-source node, glitch charge). The glitch bench of
-bench/design.toml (``make glitch``), run with ``signoff sim`` on the schematic on 2026-12-21: one
+bench/design.toml (``make glitch``), first run with ``signoff sim`` on the schematic on 2026-12-21: one
 msb_cell and one lsb_cell side by side, driven by the same latch data toggling every period at
 200 MS/s, with the real dac_bias and clock_buffer, each into its own 100 ohm res_high_po loads with
 the drains of the other 37 cells' switches and 120 fF of wire. Delay runs from the falling CK edge
@@ -374,3 +411,49 @@ but it was twice the budget and delayed the LSB cell's edge by 16 ps. A 134 fF c
 dip to 8 mV at tt, but the charge that it stores moves with the output level, and the 7 to 8 step
 at tt took 2.79 ns to settle instead of 0.57 ns. The 35 fF capacitor keeps the dip within 28 mV,
 and the same step settles in 0.70 ns (step bench at tt on the schematic core, 2026-12-21).
+
+The same bench rerun on 2026-12-21 with the drawn msb_cell extracted (capacitance only, after its
+latch and driver were redrawn) and the LSB cell carrying its hold capacitor and the drawn cell's
+wire loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - delay rise / fall (ps)
+     - common-source excursion rise / fall (mV)
+     - glitch charge rise / fall (fC)
+   * - tt
+     - msb, extracted
+     - 183.9 / 184.2
+     - 17.8 / 17.3
+     - 0.832 / -0.888
+   * - tt
+     - lsb
+     - 193.0 / 193.1
+     - -20.5 / -20.6
+     - 0.322 / -0.322
+   * - slow_cold
+     - msb, extracted
+     - 238.5 / 238.1
+     - 17.6 / 17.0
+     - 1.418 / -1.469
+   * - slow_cold
+     - lsb
+     - 241.8 / 239.8
+     - -20.6 / -20.8
+     - 0.366 / -0.356
+   * - fast_hot
+     - msb, extracted
+     - 146.8 / 147.8
+     - 16.6 / 16.5
+     - -0.072 / 0.049
+   * - fast_hot
+     - lsb
+     - 153.6 / 154.2
+     - -14.9 / -15.3
+     - 0.009 / -0.020
+
+The LSB cell's output edge trails the MSB cell's by 2 to 9 ps. These glitch charges and delays are
+the edge figures that the real-number model takes.
