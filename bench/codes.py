@@ -21,17 +21,6 @@ def tone(samples=TONE_SAMPLES, cycles=TONE_CYCLES, lead_in=LEAD_IN):
     return record[samples - lead_in:] + record
 
 
-def supply(samples=TONE_SAMPLES, cycles=TONE_CYCLES, lead_in=LEAD_IN):
-    # the tone twice in one run, each record after its own lead-in; the square wave on dvdd
-    # starts with the second lead-in
-    return tone(samples, cycles, lead_in) * 2
-
-
-SUPPLY_QUIET_START = FIRST_UPDATE + LEAD_IN * PERIOD
-SUPPLY_SQUARE_START = FIRST_UPDATE + (LEAD_IN + TONE_SAMPLES) * PERIOD
-SUPPLY_NOISY_START = FIRST_UPDATE + (2 * LEAD_IN + TONE_SAMPLES) * PERIOD
-
-
 def convert():
     sequence = [0, 255, 0, 255, 8, 7, 248, 247, 128, 127, 129, 126, 31, 224, 32, 223,
                 85, 170, 1, 254, 64, 191, 100, 155, 2, 253, 16, 239, 0, 255]
@@ -42,7 +31,7 @@ def step(hold=STEP_HOLD):
     return [code for code in (0, 255, 7, 8) for _ in range(hold)]
 
 
-SEQUENCES = {"tone": tone, "convert": convert, "step": step, "supply": supply}
+SEQUENCES = {"tone": tone, "convert": convert, "step": step}
 
 
 def update_time(index):

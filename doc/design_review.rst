@@ -61,8 +61,8 @@ covers the finding, and the design-time runs are recorded under their tables.
      - Ideal 8-bit quantization of the 15/128 tone puts -57 to -61 dBc on the bins of the square
        wave's sidebands, so a good design reads -49.9 dBFS at bin 31.
      - serious
-     - The supply bench plays the tone twice in one deck, without and with the square wave, and
-       spur_dbfs is the largest bin of the difference of the complex spectra.
+     - The supply bench plays the tone in two runs with the same stimulus, without and with the
+       square wave, and spur_dbfs is the largest bin of the difference of the complex spectra.
      - supply_spur row; tests/test_spectrum.py (a -55 dBFS spur planted at bin 31 of an 8-bit
        tone is found within 0.5 dB)
    * - VLOW sink

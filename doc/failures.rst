@@ -98,3 +98,9 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        second run and the run was void.
      - Both records in one transient run: the tone, then the tone again with the square wave
        switched on at the start of its lead-in.
+   * - supply bench
+     - Both records in one transient of 1.375 us took 28.7 minutes at tt, the longest run of the CI
+       run of 2026-12-20.
+     - bench/supply.py runs the quiet and the noisy tone as two ngspice runs side by side, each with
+       its own Icarus: 16.6 minutes, -69.76 against -69.74 dBFS at tt (2026-12-21, `signoff sim
+       signoff/bhadac.toml supply --corner tt`).

@@ -132,7 +132,7 @@ of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVD
 | static | 256 dc codes on the cell inputs, CK held low | dnl_lsb, inl_lsb, full_scale_ma |
 | convert | 30 codes at 200 MS/s that toggle every decoder output | error_lsb |
 | tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
-| supply | the tone twice, without and with a 100 mVpp 25 MHz square wave on DVDD | spur_dbfs |
+| supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
 | step | codes 0, 255, 7 and 8 | settle_ns |
 | loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
@@ -154,20 +154,30 @@ the plan's review, with the tests and runs that cover them, are in doc/design_re
 ## Cost
 
 CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while up to
-eight ran side by side on eight cores, in the CI run of 2026-12-20:
+eight ran side by side on eight cores, in the CI run of 2026-12-20, except the supply line, which is
+from the run of 2026-12-21 below:
 
 | bench | runs in a whole sign-off | time of one run at tt |
 |---|---|---|
 | static | 31 (10 samples at each corner, and tt alone) | 3.7 to 8.5 minutes |
 | convert | 3 | 5.1 minutes |
 | tone | 3 | 16.7 minutes |
-| supply | 3 | 28.7 minutes |
+| supply | 3 | 16.6 minutes, two runs side by side (32.6 minutes of CPU) |
 | step | 3 | 4.8 minutes |
 | loop | 3 | 1.1 minutes |
 | startup | 6 | 1.3 and 1.8 minutes |
 
 The tone stays under 20 minutes a corner. The whole CI run took 65 minutes (3,916 s) on eight cores,
 against the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through
-gmin stepping at many codes, the supply bench simulates 1.4 us of the whole circuit, and the planted
-fault reruns the static bench at tt after the rest. It ended SIGNOFF OPEN, with only the rows of
-signoff/pending failing.
+gmin stepping at many codes, the supply bench simulated 1.4 us of the whole circuit in one run, and
+the planted fault reruns the static bench at tt after the rest. It ended SIGNOFF OPEN, with only the
+rows of signoff/pending failing.
+
+The supply bench is now a command, `python3 bench/supply.py`, that writes bench/supply.sp twice, with
+the square wave's amplitude 0 and 50 mV, and runs the two 700 ns transients side by side, one thread
+each. Both runs have the same stimulus and the same sources, so their records start at the same time.
+`signoff sim signoff/bhadac.toml supply --corner tt` on 2026-12-21, on the same eight cores shared with
+other runs, took 16.6 minutes of wall time and 32.6 minutes of CPU, and read -69.76 dBFS; the one-deck
+bench it replaced took 36.7 minutes of wall time and 32.8 minutes of CPU the same day, under the same
+load, and read -69.74 dBFS. The quiet record's DVDD moved 3.8 mV peak to peak and the noisy one's
+103.7 mV.
