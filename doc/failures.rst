@@ -104,3 +104,20 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - bench/supply.py runs the quiet and the noisy tone as two ngspice runs side by side, each with
        its own Icarus: 16.6 minutes, -69.76 against -69.74 dBFS at tt (2026-12-21, `signoff sim
        signoff/bhadac.toml supply --corner tt`).
+   * - static bench
+     - Stepping the code turned seven LSB cells off and an MSB cell on at every eighth code, and
+       ngspice started each point from a straight line through the last two; Newton fell back to
+       gmin stepping at 92 of 255 steps at tt and the run took 9 minutes (2026-12-21, `signoff sim
+       signoff/bhadac.toml static --corner tt --samples 0`).
+     - The sweep runs the MSB count within each LSB count, one cell turned on a step, each count
+       held for a half step, with a junction gmin of 1 nA/V. Only the eight restarts use gmin
+       stepping at tt and the run takes under 3 minutes, with DNL 0.0200, INL 0.0193 LSB and full
+       scale 2.0306 mA against 0.0200, 0.0190 and 2.0307 (2026-12-21, `signoff sim
+       signoff/bhadac.toml static --corner tt --samples 2`).
+   * - static bench
+     - Ramping each input over a code in eighths put some points on the steep part of a latch's
+       input inverter, where Newton fell back to gmin stepping: 49 points of the first mismatch
+       sample at tt before the run was stopped (2026-12-21, ngspice -b on signoff's deck of that
+       sample with the ramped inputs).
+     - Whole steps between the rails only, in the order above.
+

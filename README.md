@@ -129,7 +129,7 @@ of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVD
 
 | bench | stimulus | prints |
 |---|---|---|
-| static | 256 dc codes on the cell inputs, CK held low | dnl_lsb, inl_lsb, full_scale_ma |
+| static | 256 dc codes on the cell inputs, CK held low, the MSB count swept within each LSB count | dnl_lsb, inl_lsb, full_scale_ma |
 | convert | 30 codes at 200 MS/s that toggle every decoder output | error_lsb |
 | tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
 | supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
@@ -154,12 +154,12 @@ the plan's review, with the tests and runs that cover them, are in doc/design_re
 ## Cost
 
 CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while up to
-eight ran side by side on eight cores, in the CI run of 2026-12-20, except the supply line, which is
-from the run of 2026-12-21 below:
+eight ran side by side on eight cores, in the CI run of 2026-12-20, except the static and supply lines,
+which are from the runs of 2026-12-21 below:
 
 | bench | runs in a whole sign-off | time of one run at tt |
 |---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 3.7 to 8.5 minutes |
+| static | 31 (10 samples at each corner, and tt alone) | 2.2 to 2.7 minutes |
 | convert | 3 | 5.1 minutes |
 | tone | 3 | 16.7 minutes |
 | supply | 3 | 16.6 minutes, two runs side by side (32.6 minutes of CPU) |
@@ -172,6 +172,19 @@ against the 30 minutes that CI aims at, mostly because the 31 static runs take t
 gmin stepping at many codes, the supply bench simulated 1.4 us of the whole circuit in one run, and
 the planted fault reruns the static bench at tt after the rest. It ended SIGNOFF OPEN, with only the
 rows of signoff/pending failing.
+
+The static bench sweeps the number of MSB cells on within each number of LSB cells on, so that each
+step of the dc sweep turns one MSB cell on and none off, holds each count for a half step, and sets a
+junction gmin of 1 nA/V; only the eight restarts of the sweep fall back to gmin stepping. With the
+code itself stepped, seven LSB cells turned off at every eighth code and Newton fell back to gmin
+stepping at 92 of 255 steps at tt. `signoff sim signoff/bhadac.toml static --corner C --samples 2` on
+2026-12-21 ran three runs side by side at each corner (no mismatch and the first two samples) in 2.8,
+2.8 and 2.4 minutes of wall time at tt, slow_cold and fast_hot, 2.2 to 2.7 minutes of CPU a run. At tt
+the run without mismatch read DNL 0.0200, INL 0.0193 LSB and full scale 2.0306 mA, and the first
+sample 0.1558, 0.1253 LSB and 2.0246 mA; the bench it replaced read 0.0200, 0.0190, 2.0307 and 0.1561,
+0.1256, 2.0246 the same day (`--samples 0` through signoff, and ngspice on signoff's deck of the first
+sample) and took 9.0 and 3.6 minutes of CPU. Each run still spends about a minute reading the kit's
+models and expanding the core before the sweep (ngspice's rusage in the same runs).
 
 The supply bench is now a command, `python3 bench/supply.py`, that writes bench/supply.sp twice, with
 the square wave's amplitude 0 and 50 mV, and runs the two 700 ns transients side by side, one thread
