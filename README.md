@@ -184,7 +184,7 @@ the run without mismatch read DNL 0.0200, INL 0.0193 LSB and full scale 2.0306 m
 sample 0.1558, 0.1253 LSB and 2.0246 mA; the bench it replaced read 0.0200, 0.0190, 2.0307 and 0.1561,
 0.1256, 2.0246 the same day (`--samples 0` through signoff, and ngspice on signoff's deck of the first
 sample) and took 9.0 and 3.6 minutes of CPU. Each run still spends about a minute reading the kit's
-models and expanding the core before the sweep (ngspice's rusage in the same runs).
+models and expanding the core before the sweep (ngspice's rusage in runs of the same deck).
 
 The supply bench is now a command, `python3 bench/supply.py`, that writes bench/supply.sp twice, with
 the square wave's amplitude 0 and 50 mV, and runs the two 700 ns transients side by side, one thread
