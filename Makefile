@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: tone
 
-build: $(VENV)/ready rtl vectors layout
+build: $(VENV)/ready rtl vectors layout $(BUILD)/extracted/msb_cell_active.spice
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -96,6 +96,11 @@ $(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msb_cell.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
 	test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+
+# the extraction that the whole-circuit benches simulate, without the shorted dummies
+$(BUILD)/extracted/msb_cell_active.spice: $(BUILD)/layout/msb_cell.gds layout/active_netlist.py
+	signoff extract signoff/msb_cell.toml msb_cell
+	python3 layout/active_netlist.py $(BUILD)/extracted/msb_cell.spice $@
 
 # picture of the drawn cell; PYTHON_EXE is a python with the klayout module
 PYTHON_EXE ?= python3

@@ -12,7 +12,7 @@ xswitchn OUTN GN common_source common_source sky130_fd_pr__pfet_01v8_lvt w=6 l=0
 xcascode common_source VBC cascode_source AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ msb cascode density at 8 ua
 
 * common-source hold
-xhold common_source AVDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, holds the gate feedthrough at 8 ua within 50 mv; more slows the step
+xhold common_source VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, holds the gate feedthrough at 8 ua within 50 mv; to vss, as avdd carries the clock buffer
 
 * unit sources, separate instances for separate mismatch
 xunit0 cascode_source VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vdsat 0.25 v, 10 um2 for 1.5 % matching
