@@ -120,8 +120,8 @@ simulations of the first design.
        about 110 mV at each switch, twice the 50 mV budget. Its MSB-sized switch pair carries one
        eighth of the current, with the node 0.25 V lower, so gate feedthrough sets its level.
      - minor
-     - A 35 fF MIM capacitor from the LSB cell's common-source node to AVDD. The switch pair, the
-       driver's load and its delay are unchanged. The dip is now 21 to 28 mV.
+     - A 35 fF MIM capacitor from the LSB cell's common-source node to VSS. The switch pair, the
+       driver's load and its delay are unchanged. The dip is now 17 to 23 mV.
      - glitch bench below (``make glitch``); cs_excursion row on the drawn MSB cell
    * - major-carry glitch
      - The code 7 to 8 step overshoots by about 2 LSB shortly after the update, and no figure
@@ -135,9 +135,11 @@ simulations of the first design.
        the extracted cell adds to it. The 31 static runs spent 3.7 to 8.5 minutes each in gmin
        stepping and the supply bench took 28.7 minutes in one run.
      - minor
-     - See the Cost section of the README for the static and supply benches as now run.
-       Design-time benches that no row reads (margins, dvdd_step, glitch) run from
-       bench/design.toml by make targets and are no longer part of a sign-off.
+     - The static sweep turns one MSB cell on a step within each LSB count, the supply bench runs
+       its quiet and noisy tone side by side, the benches simulate the drawn cell's extraction
+       less its shorted dummies, and the design-time benches that no row reads (margins,
+       dvdd_step, glitch) run from bench/design.toml by make targets, outside every sign-off.
+       The CI run of 2026-12-21 took 40.2 minutes with the extracted cell.
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as
@@ -410,11 +412,14 @@ only adds to the cascode's Vds, and its net charge stayed under 0.6 % of an LSB 
 but it was twice the budget and delayed the LSB cell's edge by 16 ps. A 134 fF capacitor held the
 dip to 8 mV at tt, but the charge that it stores moves with the output level, and the 7 to 8 step
 at tt took 2.79 ns to settle instead of 0.57 ns. The 35 fF capacitor keeps the dip within 28 mV,
-and the same step settles in 0.70 ns (step bench at tt on the schematic core, 2026-12-21).
+and the same step settles in 0.70 ns (step bench at tt on the schematic core, 2026-12-21). The
+capacitor was first returned to AVDD, as in the runs of this table. On the drawn core that fed the
+clock buffer's bounce on AVDD into the output at every CK edge (doc/failures.rst), so it now
+returns to VSS.
 
 The same bench rerun on 2026-12-21 with the drawn msb_cell extracted (capacitance only, after its
-latch and driver were redrawn) and the LSB cell carrying its hold capacitor and the drawn cell's
-wire loads:
+latch and driver were redrawn) and the LSB cell carrying its hold capacitor, returned to VSS, and
+the drawn cell's wire loads:
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +437,8 @@ wire loads:
    * - tt
      - lsb
      - 193.0 / 193.1
-     - -20.5 / -20.6
-     - 0.322 / -0.322
+     - -21.9 / -22.0
+     - 0.221 / -0.221
    * - slow_cold
      - msb, extracted
      - 238.5 / 238.1
@@ -442,8 +447,8 @@ wire loads:
    * - slow_cold
      - lsb
      - 241.8 / 239.8
-     - -20.6 / -20.8
-     - 0.366 / -0.356
+     - -22.3 / -22.5
+     - 0.235 / -0.224
    * - fast_hot
      - msb, extracted
      - 146.8 / 147.8
@@ -452,8 +457,8 @@ wire loads:
    * - fast_hot
      - lsb
      - 153.6 / 154.2
-     - -14.9 / -15.3
-     - 0.009 / -0.020
+     - -16.5 / -16.9
+     - -0.061 / 0.049
 
 The LSB cell's output edge trails the MSB cell's by 2 to 9 ps. These glitch charges and delays are
 the edge figures that the real-number model takes.

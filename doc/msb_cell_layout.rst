@@ -314,65 +314,5 @@ SIGNOFF PASS. The run took 53 s of CPU.
 Layout failures
 ---------------
 
-Each failure met while drawing the cell, with its cause and fix. The first two were met in trial
-placements before the cell was drawn.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 42 40
-
-   * - block
-     - failure and cause
-     - fix
-   * - msb_cell layout
-     - A gate contact that nothing joins is a lone metal1 pad of 0.067 um2, under met1.6's
-       0.083 um2.
-     - Gate contacts on one side only (topc, botc) for every device but the unit sources, whose
-       pads are larger.
-   * - msb_cell layout
-     - Guard rings 0.25 um apart broke difftap.3.
-     - Rings either coincide or stand at least 0.65 um apart; where devices of different heights
-       share a ring side, only the one nearer the axis draws contacts on it.
-   * - msb_cell layout
-     - The n-well that joins the array's well to the cascode's was 0.02 um narrower than the
-       cascode's own, and its notches broke nwell.2a in both decks (and hvi.5 in Magic).
-     - The joining well is exactly as wide as the cascode's, 9.84 um.
-   * - msb_cell configuration
-     - lvs and pex stopped because spice/msb_cell.sp has no cell_latch or switch_driver.
-     - The configuration's schematic lists spice/msb_cell.sp, spice/cell_latch.sp and
-       spice/switch_driver.sp.
-   * - msb_cell layout
-     - lvs found two unit sources with open drains, because every drain was on its right strip and
-       the drain lines, drawn symmetric, missed the rightmost column.
-     - Each unit's drain is its strip nearer the axis, so the lines are symmetric and reach all
-       eight.
-   * - msb_cell layout
-     - lvs found VOFF shorted to GP and GN, because the well tie of each VOFF pull-up was taken at
-       its ring's inner corner and crossed its GP strip.
-     - The tie is taken at the outer corner, beside the VOFF strip.
-   * - msb_cell layout
-     - The first latch and driver were slow: Q and QB ran on full-width metal2 tracks side by side
-       at minimum pitch, CK ran next to Q only, and the pulse lines crossed the driver. The
-       extraction gave 16.3 fF on Q, 15.7 fF on QB and 1.34 fF from CK to Q against 0.14 fF to QB,
-       and dvdd_step at slow_cold gave a delay of 307.5 ps and a sensitivity of 50.8 ps.
-     - The floorplan above: keepers on the axis, each driver column under the latch column that
-       drives it, short output lines on separate metals, CK and CKB on metal4 and bare strips on
-       Q, QB, GP and GN. Q has 6.7 fF, QB 6.9 fF, and the delay is 228.9 ps.
-   * - msb_cell layout
-     - Bare strips on every latch and driver device hid about 10 ps of delay at slow_cold in their
-       resistance, which a what-if with the estimated resistance showed and the capacitance-only
-       extraction does not.
-     - Metal1 stays on every strip but those on Q, QB, GP and GN, where the what-if raises the
-       delay by 0.7 ps.
-   * - msb_cell layout
-     - The VOFF pull-ups' n-wells next to the pulse inverters broke nwell.2a against the pfets'
-       DVDD well.
-     - They stand 1.27 um off it, at x = -9.1 and 9.1.
-   * - msb_cell layout
-     - Full via1 pads between the driver's gate contacts and the VSS rail, and between the pass
-       nfets' gate contacts and strips, broke the metal1 spacing.
-     - A via1 pad of 0.32 um by 0.26 um in the latch and driver, and a VSS rail 0.36 um wide.
-   * - msb_cell layout
-     - The via stacks from the pass gates to the clock lines on metal4 broke m3.6 with their
-       small metal3 pads.
-     - Those stacks use the full via2 pad of 0.5 um.
+The failures met while drawing the cell are in doc/failures.rst with their causes and fixes, among
+those of the circuits.

@@ -3,6 +3,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import matplotlib
 
@@ -12,14 +13,14 @@ import numpy as np
 
 from dacmeas.io import read_table
 from dacmeas.linearity import transfer
+from static import COUNTS, codes_in_order
 
 
 def main():
     source, target, label = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3]
-    table = read_table(source, ["v-sweep", "v(voutp)", "v(voutn)"])
-    sweep = table["v-sweep"]
-    whole = np.abs(sweep - np.rint(sweep)) < 1e-6
-    levels = (table["v(voutp)"] - table["v(voutn)"])[whole]
+    table = read_table(source, COUNTS + ["v(voutp)", "v(voutn)"])
+    order = codes_in_order(table["v(msb_count)"], table["v(lsb_count)"])
+    levels = (table["v(voutp)"] - table["v(voutn)"])[order]
     dnl, inl, _ = transfer(levels)
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), dpi=100, sharex=True)

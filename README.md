@@ -26,30 +26,41 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet), with the decoder as RTL, from the CI run of
-2026-12-20 (`.ci/run` on a clean clone of commit 026ee1e, which runs `signoff run
-signoff/bhadac.toml`). Rows with mismatch give
-the worst of their ten fixed-seed samples. doc/datasheet.md lists every row with its worst corner.
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 66880d5, which runs
+`signoff run` on signoff/msb_cell.toml and signoff/bhadac.toml). The source of every transistor
+figure is the whole circuit with the drawn msb_cell extracted (capacitance only) in all 31 places and
+every other block as its schematic with estimated wire loads, and the decoder as RTL; signoff prints
+such rows as met on the schematic, because some of their blocks are schematics. The cs_excursion row
+is the drawn msb_cell alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
+samples. doc/datasheet.md lists every row with its worst corner.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.160 | 0.196 | 0.161 | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.352 | 0.413 | 0.301 | met |
-| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | met |
-| conversion, convert | <= 1 LSB | 0.118 | 0.097 | 0.127 | met |
-| sfdr_23, tone | >= 45 dBc | 61.10 | 61.05 | 60.96 | met on the schematic |
-| supply_spur, supply | <= -50 dBFS | -69.7 | -62.3 | -68.6 | met |
-| settle, step | <= 4 ns | 0.570 | 0.634 | 0.557 | met on the schematic |
-| power, tone | <= 12 mW | 5.744 | | | met |
-| loop_margin, loop | >= 60 deg | 86.67 | 86.85 | 86.68 | met |
-| startup, 1 us and 100 us ramps | <= 10 us | 4.40 and 0 | 4.93 and 0 | 2.91 and 0 | met |
-| model_sfdr_47, agreement, decoder rows | | | | | not built, in signoff/pending |
+| row, bench | limit | tt | slow_cold | fast_hot | source | status |
+|---|---|---|---|---|---|---|
+| dnl, static, 10 samples | < 0.5 LSB | 0.130 | 0.147 | 0.140 | extracted msb_cell in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.308 | 0.363 | 0.260 | extracted msb_cell in the core | met |
+| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | extracted msb_cell in the core | met |
+| conversion, convert | <= 1 LSB | 0.275 | 0.250 | 0.298 | extracted msb_cell in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.70 | 60.87 | 60.85 | extracted msb_cell in the core | met |
+| supply_spur, supply | <= -50 dBFS | -62.32 | -57.13 | -63.59 | extracted msb_cell in the core | met |
+| settle, step | <= 4 ns | 0.883 | 0.956 | 0.872 | extracted msb_cell in the core | met |
+| power, tone | <= 12 mW | 5.957 | | | extracted msb_cell in the core | met |
+| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | extracted msb_cell in the core | met |
+| startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | extracted msb_cell in the core | met |
+| cs_excursion, switching | <= 50 mV | 17.51 | 17.36 | 19.89 | extracted msb_cell alone | met |
+| model_sfdr_47, agreement, decoder rows | | | | | | not built, in signoff/pending |
 
-The power at slow_cold and fast_hot, which no row judges, was 4.87 mW and 6.81 mW. The loop's DC gain
-was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 387, 423 and 332 kHz at tt, slow_cold and
-fast_hot. With the 100 us ramp the reference current is within 1 % by the time AVDD reaches its final
-value, so the start-up time reads 0. The spectrum of the tone at tt and the transfer of the static
-sample with the worst INL, from the same run:
+signoff/msb_cell.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's
+full rules, an LVS match of 37 devices, the capacitance-only extraction (158 fF of wiring) and the
+cs_excursion row. signoff/bhadac.toml ended SIGNOFF OPEN, with only the rows of signoff/pending
+failing.
+
+Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.061 mW and
+7.048 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
+327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.30, 2.22 and 2.46 LSB from its
+final level, with a net glitch area of 0.750, 0.366 and 0.841 LSB ns. With the 100 us ramp the
+reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
+0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
+same run:
 
 ![spectrum of the 23.44 MHz tone at tt](doc/spectrum_tt.png)
 
@@ -58,10 +69,18 @@ sample with the worst INL, from the same run:
 The DNL pattern repeats every eight codes because the same seven LSB cells serve every MSB step, so
 their mismatch returns in each group; the INL bow is the random walk of the MSB cells' mismatch.
 
-The planted fault tests/faults/rset_short.patch (RSET drawn 4 um short) must fail the full_scale
-row; signoff plants it in a copy of the project on every run. Whatever is not met or not built yet
-(the model, the decoder's bench and flow, the drawn msb_cell and three of the four planted faults)
-stands in signoff/pending, which CI prints at its end.
+The drawn msb_cell (layout/msb_cell.tcl, doc/msb_cell_layout.rst) is 21.8 um by 52.7 um. Its
+eight unit sources form a 2 x 4 common-centroid group in a ring of dummies, with the cascode above,
+the switch pair mirror-symmetric about the cell's axis in its own n-well on the common-source node,
+and the driver and latch on top.
+
+![the drawn msb_cell](doc/msb_cell_layout.png)
+
+Two planted faults are caught on every run. tests/faults/rset_short.patch (RSET drawn 4 um short)
+fails the full_scale row, and tests/faults/switch_well_avdd.patch (the switch pair's n-well strapped
+to AVDD in the layout) fails LVS of the drawn cell. Whatever is not met or not built yet (the model,
+the decoder's bench and flow, their two faults, and two budgets of the plan that the crossings and the
+drawn cell miss) stands in signoff/pending, which CI prints at its end.
 
 ## Set-up
 
@@ -70,9 +89,13 @@ Two commands do all of it on a machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
-| `make test` | runs the measurement tests (pytest) and `signoff run signoff/bhadac.toml` |
+| `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ (signoff/msb_cell.toml and signoff/bhadac.toml) |
 
-Both make the Python venv under build/ from requirements.txt first. `.ci/run` installs what else it needs and runs `make test`.
+Both make the Python venv under build/ from requirements.txt first, draw the msb_cell layout into
+build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
+Other targets: `make layout` and `make layout_png` (the drawn cell and its picture, which needs a
+Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step` and `make glitch`
+(design-time runs at the three corners) and `make -j3 crossings` (doc/corners.rst).
 
 ## Tools
 
@@ -83,6 +106,8 @@ Both make the Python venv under build/ from requirements.txt first. `.ci/run` in
 | Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
 | Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
+| Magic 8.3 with the kit's sky130A tech file | draws msb_cell from layout/msb_cell.tcl with the kit's device generators; signoff uses it for DRC, extraction and LVS |
+| Netgen, KLayout | LVS and the kit's KLayout DRC deck, run by signoff; KLayout's Python module draws doc/msb_cell_layout.png |
 
 The configuration turns off ngspice's hs compatibility mode for the project's runs and sets xtrtol
 to 7. With hs mode the kit's model parameters took 150 to 200 s to expand for the core and most points
@@ -117,12 +142,13 @@ of CK.
 | clock_buffer | spice/clock_buffer.sp | 18 | inverter tree on AVDD for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair |
 | cell_latch | spice/cell_latch.sp | 12 | static latch on DVDD, transparent while CK is low: pass gates into a cross-coupled pair that gives Q and QB |
 | switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
-| msb_cell | spice/msb_cell.sp | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances |
-| lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode |
+| msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn and extracted (doc/msb_cell_layout.rst) |
+| lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode; a 35 fF MIM capacitor from its common-source node to VSS and the drawn msb_cell's wire loads on its latch, driver and switch nets |
 | bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, and estimated wire loads on the output, clock and bias lines |
 | dac_decoder | rtl/dac_decoder.sv | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register |
 
-The benches are plain ngspice decks in bench/, each with its Python post. The whole-circuit benches
+The benches are plain ngspice decks in bench/, each with its Python post, but for the supply bench,
+whose bench/supply.py runs its deck twice side by side. The whole-circuit benches
 (convert, tone, supply, step) run the decoder as RTL in d_cosim with Icarus, clocked by CK, and give
 each decoder output the kit dfxtp_1's clock-to-output delay and a sky130_fd_sc_hd__buf_2 on a supply
 of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVDD through 0.5 ohm.
@@ -133,11 +159,17 @@ of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVD
 | convert | 30 codes at 200 MS/s that toggle every decoder output | error_lsb |
 | tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
 | supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
-| step | codes 0, 255, 7 and 8 | settle_ns |
 | loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
+| step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb |
+| switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
 | margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
 | dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
+| glitch | one MSB and one LSB cell side by side, toggled at 200 MS/s, output currents sensed (design-time) | delay, common-source excursion and glitch charge of each cell, both directions |
+
+The design-time benches are configured in bench/design.toml, outside signoff/, so that no sign-off
+starts them. Their msb_cell is the drawn cell's extraction too, and the configuration also holds the
+four crossings of the corners.
 
 The measurement definitions are those of python/dacmeas. The output is VOUTP - VOUTN and LSB is the
 measured full scale over 255; INL is against the endpoint line. A spectrum resamples the output at 64
@@ -155,44 +187,26 @@ doc/corners.rst.
 
 ## Cost
 
-CPU time of one run at tt, one ngspice thread each, measured as the wall time of each run while up to
-eight ran side by side on eight cores, in the CI run of 2026-12-20, except the static and supply lines,
-which are from the runs of 2026-12-21 below:
+The whole CI run took 40.2 minutes (2,412 s) on eight cores, on 2026-12-21 with the commit named
+above; its longest runs are the tone and supply benches, which start after the static sweeps. The
+time of one run is its wall time in that CI run, while eight sign-off runs shared the eight cores
+(eleven ngspice processes while the supply bench ran, since each of its runs holds two), with one
+ngspice thread a run. A run alone takes less: the step at tt took 5.2 minutes of CPU (`signoff sim
+signoff/bhadac.toml step --corner tt`, 2026-12-21).
 
-| bench | runs in a whole sign-off | time of one run at tt |
+| bench | runs in a whole sign-off | wall time of one run |
 |---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 2.2 to 2.7 minutes |
-| convert | 3 | 5.1 minutes |
-| tone | 3 | 16.7 minutes |
-| supply | 3 | 16.6 minutes, two runs side by side (32.6 minutes of CPU) |
-| step | 3 | 4.8 minutes |
-| loop | 3 | 1.1 minutes |
-| startup | 6 | 1.3 and 1.8 minutes |
+| static | 31 (10 samples at each corner, and tt alone) | 2.0 to 2.8 minutes |
+| convert | 3 | 5.6 to 6.9 minutes |
+| tone | 3 | 23.8 to 24.7 minutes |
+| supply | 3, each two ngspice runs side by side | 23.3 to 24.9 minutes |
+| step | 3 | 7.1 to 7.6 minutes |
+| loop | 3 | 1.5 to 1.6 minutes |
+| startup | 6 | 1.6 to 2.7 minutes |
+| rset_short fault, static at tt | 1 | 2.4 minutes |
+| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | 0.5 minutes |
 
-The tone stays under 20 minutes a corner. The whole CI run took 65 minutes (3,916 s) on eight cores,
-against the 30 minutes that CI aims at, mostly because the 31 static runs take their dc sweeps through
-gmin stepping at many codes, the supply bench simulated 1.4 us of the whole circuit in one run, and
-the planted fault reruns the static bench at tt after the rest. It ended SIGNOFF OPEN, with only the
-rows of signoff/pending failing.
-
-The static bench sweeps the number of MSB cells on within each number of LSB cells on, so that each
-step of the dc sweep turns one MSB cell on and none off, holds each count for a half step, and sets a
-junction gmin of 1 nA/V; only the eight restarts of the sweep fall back to gmin stepping. With the
-code itself stepped, seven LSB cells turned off at every eighth code and Newton fell back to gmin
-stepping at 92 of 255 steps at tt. `signoff sim signoff/bhadac.toml static --corner C --samples 2` on
-2026-12-21 ran three runs side by side at each corner (no mismatch and the first two samples) in 2.8,
-2.8 and 2.4 minutes of wall time at tt, slow_cold and fast_hot, 2.2 to 2.7 minutes of CPU a run. At tt
-the run without mismatch read DNL 0.0200, INL 0.0193 LSB and full scale 2.0306 mA, and the first
-sample 0.1558, 0.1253 LSB and 2.0246 mA; the bench it replaced read 0.0200, 0.0190, 2.0307 and 0.1561,
-0.1256, 2.0246 the same day (`--samples 0` through signoff, and ngspice on signoff's deck of the first
-sample) and took 9.0 and 3.6 minutes of CPU. Each run still spends about a minute reading the kit's
-models and expanding the core before the sweep (ngspice's rusage in runs of the same deck).
-
-The supply bench is now a command, `python3 bench/supply.py`, that writes bench/supply.sp twice, with
-the square wave's amplitude 0 and 50 mV, and runs the two 700 ns transients side by side, one thread
-each. Both runs have the same stimulus and the same sources, so their records start at the same time.
-`signoff sim signoff/bhadac.toml supply --corner tt` on 2026-12-21, on the same eight cores shared with
-other runs, took 16.6 minutes of wall time and 32.6 minutes of CPU, and read -69.76 dBFS; the one-deck
-bench it replaced took 36.7 minutes of wall time and 32.8 minutes of CPU the same day, under the same
-load, and read -69.74 dBFS. The quiet record's DVDD moved 3.8 mV peak to peak and the noisy one's
-103.7 mV.
+The benches simulate the drawn cell's extraction less its sixteen dummies per cell, whose four
+terminals are all on AVDD (layout/active_netlist.py). With them, and with the first drawing of the
+latch and driver, the step took 6.2 minutes of CPU a corner and the tone 22.7 minutes at tt
+(`signoff sim`, 2026-12-21).
