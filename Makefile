@@ -37,8 +37,9 @@ tone: build
 DESIGN := bench/design.toml
 CORNERS := tt slow_cold fast_hot
 
+# margins probes devices by their schematic names and is a dc run, so it takes the schematic
 margins dvdd_step glitch: build
-	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner $(if $(filter margins,$@),--schematic) || exit 1; done
 
 # each block's shortest bench once at each crossing of the corners, outside CI (make -j3 crossings
 # for three runs side by side). Each run has its own output folder, because signoff sim empties
@@ -60,7 +61,8 @@ $(CROSSING_RUNS): crossings-%: build
 	rm -f $(BUILD)/crossings/$*.txt $(BUILD)/crossings/$*.failed
 	/usr/bin/time -f "time: user %U s, system %S s, wall %e s" -o $(BUILD)/crossings/$*.time \
 		signoff sim $(DESIGN) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --out $(BUILD)/crossings/$* \
-		$(if $(filter startup,$(basename $*)),--at ramp=1e-6) > $(BUILD)/crossings/$*.txt 2>&1 \
+		$(if $(filter startup,$(basename $*)),--at ramp=1e-6) $(if $(filter margins,$(basename $*)),--schematic) \
+		> $(BUILD)/crossings/$*.txt 2>&1 \
 		|| echo "$* failed, see $(BUILD)/crossings/$*.txt" > $(BUILD)/crossings/$*.failed
 	cat $(BUILD)/crossings/$*.time >> $(BUILD)/crossings/$*.txt
 	rm -f $(BUILD)/crossings/$*.time

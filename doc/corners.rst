@@ -66,8 +66,10 @@ benches, and mismatch were not run at the crossings.
 Results
 -------
 
-All figures below come from one run of ``make -j3 crossings`` on 2026-12-21 at commit 5d1e0ca, on
-the schematic (no layout is extracted yet), with one ngspice thread a run. The locked corners'
+The figures of this section and of Every figure come from a first run of ``make -j3 crossings`` on
+2026-12-21 at commit 5d1e0ca, on the schematic, before msb_cell was drawn and before the LSB cell
+got its hold capacitor, with one ngspice thread a run. The section Drawn cell gives the rerun on
+the present design. The locked corners'
 figures come from the CI run of 2026-12-20 in README.md (loop, startup, step) and from the
 design-time runs in doc/design_review.rst (dvdd_step). The margins at the locked corners were run
 again on 2026-12-21 with ``signoff sim bench/design.toml margins --corner tt,slow_cold,fast_hot``,
@@ -166,6 +168,91 @@ The reference current follows res_high_po (52.8 uA at fast_hot_passives_high to 
 slow_cold_passives_low), so the untrimmed full scale, scaled from it by 255/8, runs from 1.68 mA to
 2.45 mA. The loads are res_high_po too, so the output swing stays near 0.2 V a side. The
 specification holds the full scale at tt only.
+
+Drawn cell
+----------
+
+The crossings were run again on 2026-12-21 with ``make -j7 crossings`` at commit 56bca0d, with the
+drawn msb_cell extracted (capacitance only) in every bench but margins, which probes devices by
+their schematic names and is a dc run, so it takes the schematic (``--schematic``). The locked
+corners' figures are from the CI run of 2026-12-21 (loop, startup, step), from ``make margins``
+and from the design-time runs on the extracted cell in doc/design_review.rst (dvdd_step). The 20
+runs took 44 minutes of CPU and 7 minutes of wall time, seven side by side (margins once more
+alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt / slow_cold / fast_hot
+     - slow_hot
+     - fast_hot_low_supply
+     - slow_cold_passives_low
+     - fast_hot_passives_high
+   * - loop_margin (deg)
+     - >= 60
+     - 86.32 / 86.47 / 86.40
+     - 85.61
+     - 86.34
+     - 85.54
+     - 87.64
+   * - startup, 1 us ramp (us)
+     - <= 10
+     - 4.31 / 4.32 / 3.05
+     - 7.034
+     - 5.319
+     - 4.298
+     - 3.001
+   * - settle, code 7 to 8 (ns)
+     - <= 4
+     - 0.883 / 0.956 / 0.872
+     - 1.111
+     - 1.021
+     - 0.853
+     - 0.978
+   * - smallest saturation margin (mV)
+     - >= 50
+     - 106.2 / 120.8 / 82.1
+     - 72.6
+     - 94.9
+     - 81.8
+     - 129.9
+   * - CK to gate crossing, latch and driver (ps)
+     - <= 300
+     - 171.8 / 228.9 / 147.4
+     - 211.3
+     - 167.8
+     - 214.8
+     - 157.9
+   * - DVDD sensitivity (ps per 100 mV)
+     - <= 30
+     - 18.3 / 30.6 / 17.4
+     - 25.3
+     - 21.3
+     - 31.2, missed
+     - 18.8
+   * - common-source excursion (mV)
+     - <= 50
+     - 17.0 / 16.9 / 19.3
+     - 15.6
+     - 15.8
+     - 16.2
+     - 19.3
+   * - DC loop gain, plan budget (dB)
+     - >= 40
+     - 50.3 / 48.4 / 40.9
+     - 47.8
+     - 46.87
+     - 41.79
+     - 36.6, missed
+
+Every row of the specification still holds at every crossing. The drawn latch and driver are
+slower than the schematic's, so the DVDD sensitivity, a budget of the plan that serves the
+supply_spur row, is over its 30 ps at slow_cold (30.6 ps) and at slow_cold_passives_low (31.2 ps).
+The supply_spur row read -57.13 dBFS at slow_cold in the CI run of 2026-12-21, against -50. Both
+budget misses are listed in signoff/pending. The settling of the 7 to 8 step is longest at slow_hot,
+1.11 ns, and the step's peak is 2.2 to 2.3 LSB at every crossing.
 
 Every figure
 ------------

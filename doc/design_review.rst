@@ -147,12 +147,14 @@ simulations of the first design.
      - serious
      - signoff/msb_cell.toml, of kind analog, holds the drawn cell to DRC (KLayout and Magic),
        LVS, its capacitance-only extraction and the cs_excursion row. In signoff/bhadac.toml
-       msb_cell has its layout key, so every whole-circuit bench runs the extracted cell 31 times.
-       A missing layout voids every run. A layout that fails LVS is simulated there as the
-       schematic with only a note, so the tone and step decks probe an inner net that only the
-       extraction has, and such a run stops with an error.
+       msb_cell has its layout key and its extracted netlist, so every whole-circuit bench runs the
+       extracted cell 31 times, and a missing netlist voids every run. That netlist is written
+       from ``signoff extract``, which stops ``make build`` when the layout does not match. The
+       tone and step decks also probe an inner net that only the extraction has, because signoff
+       simulates the schematic, with only a note, where a drawn cell without its own netlist
+       fails LVS.
      - lvs of signoff/msb_cell.toml and its planted fault (switch well on AVDD); sfdr_23 and
-       settle rows
+       settle rows; tests/test_active_netlist.py
    * - supply spur read from magnitudes
      - The square wave's sidebands fall on bins 1 and 31, which already hold harmonics of the
        tone. A -49 dBFS spur in quadrature with a -57 dBFS harmonic reads -52.4 dBFS as a
