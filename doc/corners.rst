@@ -172,7 +172,7 @@ specification holds the full scale at tt only.
 Drawn cell
 ----------
 
-The crossings were run again on 2026-12-21 with ``make -j7 crossings`` at commit 56bca0d, with the
+The crossings were run again on 2026-12-21 with ``make -j7 crossings`` on the design of commit 73a5150, with the
 drawn msb_cell extracted (capacitance only) in every bench but margins, which probes devices by
 their schematic names and is a dc run, so it takes the schematic (``--schematic``). The locked
 corners' figures are from the CI run of 2026-12-21 (loop, startup, step), from ``make margins``
