@@ -188,7 +188,9 @@ doc/corners.rst.
 ## Cost
 
 The whole CI run took 40.2 minutes (2,412 s) on eight cores, on 2026-12-21 with the commit named
-above; its longest runs are the tone and supply benches, which start after the static sweeps. The
+above; its longest runs are the tone and supply benches, which start after the static sweeps. A
+second CI run on a clean clone of commit 3c85338, after changes to the documents, the design-time
+targets and the tests only, gave every figure the same and took 42.5 minutes (2,547 s). The
 time of one run is its wall time in that CI run, while eight sign-off runs shared the eight cores
 (eleven ngspice processes while the supply bench ran, since each of its runs holds two), with one
 ngspice thread a run. A run alone takes less: the step at tt took 5.2 minutes of CPU (`signoff sim
