@@ -112,8 +112,8 @@ simulations of the first design.
      - 8 uA through an MSB-sized switch puts its common-source node about 0.1 V lower and was
        expected to switch it about 19 ps apart.
      - minor
-     - Accepted. With the LSB cell's hold capacitor its output edge now trails the MSB cell's by
-       3 to 7 ps.
+     - Accepted. With the LSB cell's hold capacitor and the drawn cell's wire loads, its output
+       edge trails the drawn MSB cell's by 2 to 9 ps.
      - margins run below (LSB common-source node); glitch run below
    * - LSB cell common-source node
      - With the cells' inner nodes saved in the step deck, the LSB cell's common-source node dipped
@@ -307,8 +307,8 @@ and moved 50.8 ps for 100 mV at slow_cold.
 
 On the extracted cell the latch and driver stay within the 300 ps budget, but at slow_cold they move
 by 30.6 ps for 100 mV, 0.6 ps over the 30 ps budget that was set to keep the square wave's
-sidebands below -57 dBFS. The supply_spur row, which that budget serves, is judged on the extracted
-core at every corner. The miss is listed in signoff/pending.
+sidebands below -57 dBFS. The supply_spur row, which that budget serves, read -57.13 dBFS at
+slow_cold on the extracted core in the CI run of 2026-12-21, against its -50 dBFS. The miss is listed in signoff/pending.
 
 VLOW and VOFF under load (VLOW sink). A scratch deck of dac_bias alone with a dc current drawn from
 VOFF into VLOW, as the gates draw it, on 2026-12-20. All 38 cells toggling every period draw about
