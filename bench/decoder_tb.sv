@@ -1,0 +1,108 @@
+`timescale 1ns / 1ps
+
+module decoder_tb;
+
+    localparam int CODES = 256;
+    localparam int PAIRS = CODES * CODES;
+    localparam int LENGTH = PAIRS + 1;
+    localparam int LATENCY = 2;
+    localparam int REPORTED = 10;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [7:0]  code = 8'd0;
+    logic [30:0] msb;
+    logic [6:0]  lsb;
+
+    bit [7:0] walk [LENGTH];
+    bit       covered [PAIRS];
+    int       failures = 0;
+
+    dac_decoder dut (.clk(clk), .rst_n(rst_n), .code(code), .msb(msb), .lsb(lsb));
+
+    // real-number model
+    // bhadac_model is placed here on ck (clk), msb and lsb, with real outputs voutp and voutn
+
+    always #2.5 clk = ~clk;
+
+    // reference thermometers
+    function automatic logic [30:0] msb_expected(input logic [7:0] value);
+        logic [31:0] ones;
+        ones = (32'd1 << value[7:3]) - 32'd1;
+        return ones[30:0];
+    endfunction
+
+    function automatic logic [6:0] lsb_expected(input logic [7:0] value);
+        logic [7:0] ones;
+        ones = (8'd1 << value[2:0]) - 8'd1;
+        return ones[6:0];
+    endfunction
+
+    // eulerian walk over every ordered pair of codes, self-loops included. Each code leaves by
+    // its unused successors from 255 down, so its last exit is to code 0, and the walk can only
+    // stop at code 0 once every pair has been taken.
+    task automatic build_walk();
+        int next [CODES];
+        int current;
+        foreach (next[v]) next[v] = CODES - 1;
+        current = 0;
+        walk[0] = 8'd0;
+        for (int n = 1; n < LENGTH; n++) begin
+            if (next[current] < 0)
+                break;
+            walk[n] = next[current];
+            next[current]--;
+            current = walk[n];
+        end
+    endtask
+
+    // a pair the walk misses counts as a failure
+    task automatic check_walk();
+        int missing;
+        for (int n = 1; n < LENGTH; n++)
+            covered[{walk[n - 1], walk[n]}] = 1'b1;
+        missing = 0;
+        foreach (covered[pair])
+            if (!covered[pair])
+                missing++;
+        if (missing > 0) begin
+            $display("walk misses %0d of %0d code pairs", missing, PAIRS);
+            failures += missing;
+        end
+    endtask
+
+    // an x or z bit fails too, because the expected value is always known
+    task automatic check(input logic [7:0] value);
+        if (msb !== msb_expected(value)) begin
+            failures++;
+            if (failures <= REPORTED)
+                $display("%t code %0d: msb %b, expected %b", $time, value, msb, msb_expected(value));
+        end
+        if (lsb !== lsb_expected(value)) begin
+            failures++;
+            if (failures <= REPORTED)
+                $display("%t code %0d: lsb %b, expected %b", $time, value, lsb, lsb_expected(value));
+        end
+    endtask
+
+    // one code each negedge; the outputs at a negedge show the code applied two negedges before
+    initial begin
+        build_walk();
+        check_walk();
+
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+
+        for (int n = 0; n < LENGTH + LATENCY; n++) begin
+            @(negedge clk);
+            if (n >= LATENCY)
+                check(walk[n - LATENCY]);
+            if (n < LENGTH)
+                code = walk[n];
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
