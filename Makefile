@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone test pytest signoff datasheet margins dvdd_step glitch crossings clean
+.PHONY: all build rtl vectors tone decoder test pytest signoff datasheet margins dvdd_step glitch crossings clean
 
 all: tone
 
@@ -32,6 +32,10 @@ $(BUILD)/bench/tone.vec: bench/codes.py $(VENV)/ready
 tone: build
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plot_spectrum.py build/signoff/bhadac.sim.tone/spec/tone/tt/tone.txt doc/spectrum_tt.png
+
+# the decoder's walk and reset benches in Icarus, outside signoff
+decoder:
+	SIGNOFF_DIR=$(BUILD)/decoder python3 bench/decoder.py
 
 # design-time runs that no row reads, at the three locked corners
 DESIGN := bench/design.toml

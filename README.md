@@ -47,7 +47,11 @@ samples. doc/datasheet.md lists every row with its worst corner.
 | loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | extracted msb_cell in the core | met |
 | startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | extracted msb_cell in the core | met |
 | cs_excursion, switching | <= 50 mV | 17.51 | 17.36 | 19.89 | extracted msb_cell alone | met |
-| model_sfdr_47, agreement, decoder rows | | | | | | not built, in signoff/pending |
+| model_sfdr_47, agreement, decoder_routed, decoder_setup, decoder_hold | | | | | | not built, in signoff/pending |
+
+The decoder_bench and decoder_reset rows were not in that run. `signoff sim signoff/bhadac.toml
+decoder --corner tt` on 2026-12-21 gave 0 failed checks (at most 0) and 0 unknown outputs (at most 0),
+both met, from the RTL in Icarus.
 
 signoff/msb_cell.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match of 37 devices, the capacitance-only extraction (158 fF of wiring) and the
@@ -78,9 +82,14 @@ and the driver and latch on top.
 
 Two planted faults are caught on every run. tests/faults/rset_short.patch (RSET drawn 4 um short)
 fails the full_scale row, and tests/faults/switch_well_avdd.patch (the switch pair's n-well strapped
-to AVDD in the layout) fails LVS of the drawn cell. Whatever is not met or not built yet (the model,
-the decoder's bench and flow, their two faults, and two budgets of the plan that the crossings and the
-drawn cell miss) stands in signoff/pending, which CI prints at its end.
+to AVDD in the layout) fails LVS of the drawn cell. The logic fault,
+tests/faults/decoder_first_row_column.patch (the first row of the MSB matrix takes its column term
+by k / 4 for k % 4, so codes 8 to 31 turn on up to three MSB cells too many), was not in that run.
+On 2026-12-21 `signoff run signoff/bhadac.toml --only faults`, in a scratch copy whose configuration
+held this fault alone, caught it on the decoder_bench row at tt with 6150 failed checks (6144 in the
+walk, 6 in the reset test). Whatever is not met or not built yet (the model, the decoder's flow, the
+model's fault, and two budgets of the plan that the crossings and the drawn cell miss) stands in
+signoff/pending, which CI prints at its end.
 
 ## Set-up
 
@@ -93,9 +102,10 @@ Two commands do all of it on a machine that has the tools below:
 
 Both make the Python venv under build/ from requirements.txt first, draw the msb_cell layout into
 build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
-Other targets: `make layout` and `make layout_png` (the drawn cell and its picture, which needs a
-Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step` and `make glitch`
-(design-time runs at the three corners) and `make -j3 crossings` (doc/corners.rst).
+Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
+`make layout` and `make layout_png` (the drawn cell and its picture, which needs a Python with the
+klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step` and `make glitch` (design-time runs
+at the three corners) and `make -j3 crossings` (doc/corners.rst).
 
 ## Tools
 
@@ -103,7 +113,7 @@ Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`
 |---|---|
 | `signoff` | the project's sign-off: it runs every bench at every corner and sample and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation; the decoder runs in it as RTL through Icarus |
-| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim |
+| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim, and runs the decoder's logic benches |
 | Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
 | Magic 8.3 with the kit's sky130A tech file | draws msb_cell from layout/msb_cell.tcl with the kit's device generators; signoff uses it for DRC, extraction and LVS |
@@ -148,7 +158,8 @@ of CK.
 | dac_decoder | rtl/dac_decoder.sv | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register |
 
 The benches are plain ngspice decks in bench/, each with its Python post, but for the supply bench,
-whose bench/supply.py runs its deck twice side by side. The whole-circuit benches
+whose bench/supply.py runs its deck twice side by side, and the decoder bench, whose bench/decoder.py
+compiles and runs two SystemVerilog testbenches in Icarus. The whole-circuit benches
 (convert, tone, supply, step) run the decoder as RTL in d_cosim with Icarus, clocked by CK, and give
 each decoder output the kit dfxtp_1's clock-to-output delay and a sky130_fd_sc_hd__buf_2 on a supply
 of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVDD through 0.5 ohm.
@@ -163,6 +174,7 @@ of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVD
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
 | step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
+| decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
 | margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
 | dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
 | glitch | one MSB and one LSB cell side by side, toggled at 200 MS/s, output currents sensed (design-time) | delay, common-source excursion and glitch charge of each cell, both directions |
