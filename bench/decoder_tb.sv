@@ -8,6 +8,11 @@ module decoder_tb;
     localparam int LATENCY = 2;
     localparam int REPORTED = 10;
 
+    // ideal cells of the model, as bench/decoder.py writes them into its parameter file
+    parameter real UNIT_AMPS = 8e-6;
+    parameter real LOAD_OHMS = 100.0;
+    localparam real LSB_VOLTS = UNIT_AMPS * LOAD_OHMS;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic [7:0]  code = 8'd0;
@@ -17,11 +22,15 @@ module decoder_tb;
     bit [7:0] walk [LENGTH];
     bit       covered [PAIRS];
     int       failures = 0;
+    real      voutp, voutn;
+    bit [7:0] latched;
+    bit       latched_valid = 1'b0;
 
     dac_decoder dut (.clk(clk), .rst_n(rst_n), .code(code), .msb(msb), .lsb(lsb));
 
-    // real-number model
-    // bhadac_model is placed here on ck (clk), msb and lsb, with real outputs voutp and voutn
+    // real-number model, whose settled output must follow the code within half an lsb
+    bhadac_model #(.PARAMETERS("ideal_parameters.txt")) model (.ck(clk), .msb(msb), .lsb(lsb),
+                                                               .voutp(voutp), .voutn(voutn));
 
     always #2.5 clk = ~clk;
 
@@ -85,6 +94,21 @@ module decoder_tb;
         end
     endtask
 
+    // the model's latches open at a negedge, and its output has settled by the posedge after
+    task automatic check_level(input logic [7:0] value);
+        real expected;
+        expected = (2.0 * value - 255.0) * LSB_VOLTS;
+        if (!(voutp - voutn > expected - 0.5 * LSB_VOLTS && voutp - voutn < expected + 0.5 * LSB_VOLTS)) begin
+            failures++;
+            if (failures <= REPORTED)
+                $display("%t code %0d: model output %g V, expected %g V", $time, value, voutp - voutn, expected);
+        end
+    endtask
+
+    always @(posedge clk)
+        if (latched_valid)
+            check_level(latched);
+
     // one code each negedge; the outputs at a negedge show the code applied two negedges before
     initial begin
         build_walk();
@@ -99,7 +123,13 @@ module decoder_tb;
                 check(walk[n - LATENCY]);
             if (n < LENGTH)
                 code = walk[n];
+            if (n >= LATENCY) begin
+                latched = walk[n - LATENCY];
+                latched_valid = 1'b1;
+            end
         end
+        @(posedge clk);
+        #1;
 
         $display("failures = %0d", failures);
         $finish;

@@ -17,7 +17,7 @@ acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) v(dvdd)
-tran 10p 700n 0 40p
+tran 10p 700n 0 80p
 wrdata supply.txt v(voutp) v(voutn) v(dvdd)
 .endc
 .end

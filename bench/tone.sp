@@ -13,7 +13,7 @@ acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
-tran 10p 700n 0 40p
+tran 10p 700n 0 80p
 wrdata tone.txt v(voutp) v(voutn) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
 .endc
 .end

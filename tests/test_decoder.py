@@ -31,4 +31,4 @@ def test_repeated_line_raises():
 
 def test_bench_that_does_not_compile_raises(tmp_path):
     with pytest.raises(MeasurementError):
-        decoder.simulate(tmp_path, "missing_tb")
+        decoder.simulate(tmp_path, "missing_tb", [decoder.RTL])

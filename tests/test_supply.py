@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import codes
+import runs
 import supply
 from dacmeas import MeasurementError
 
@@ -54,7 +55,7 @@ def test_missing_or_garbled_record_fails(tmp_path):
 
 
 def test_failed_run_is_named():
-    assert supply.failure("Circuit: bhadac\nNote: Simulation executed from .control section\n", 0) == ""
-    assert supply.failure("", 1) != ""
-    assert "too small" in supply.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n", 0)
-    assert supply.failure("Error: no such vector v(dvdd)\n", 0).startswith("Error")
+    assert runs.failure("Circuit: bhadac\nNote: Simulation executed from .control section\n", 0) == ""
+    assert runs.failure("", 1) != ""
+    assert "too small" in runs.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n", 0)
+    assert runs.failure("Error: no such vector v(dvdd)\n", 0).startswith("Error")
