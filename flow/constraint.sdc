@@ -11,7 +11,7 @@ set clock_delay_max 0.360
 set duty_error 0.025
 set ck_transition 0.214
 
-# the cell latch's setup and hold are margins, not characterised
+# the cell latch's setup and hold are margins, not characterized
 set latch_setup 0.2
 set latch_hold 0.1
 
