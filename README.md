@@ -79,8 +79,8 @@ and the driver and latch on top.
 Two planted faults are caught on every run. tests/faults/rset_short.patch (RSET drawn 4 um short)
 fails the full_scale row, and tests/faults/switch_well_avdd.patch (the switch pair's n-well strapped
 to AVDD in the layout) fails LVS of the drawn cell. Whatever is not met or not built yet (the model,
-the decoder's bench and flow, their two faults, and two budgets of the plan that the crossings and the
-drawn cell miss) stands in signoff/pending, which CI prints at its end.
+the decoder's bench, the two faults that wait for them, and two budgets of the plan that the crossings
+and the drawn cell miss) stands in signoff/pending, which CI prints at its end.
 
 ## Set-up
 
@@ -94,8 +94,8 @@ Two commands do all of it on a machine that has the tools below:
 Both make the Python venv under build/ from requirements.txt first, draw the msb_cell layout into
 build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
 Other targets: `make layout` and `make layout_png` (the drawn cell and its picture, which needs a
-Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step` and `make glitch`
-(design-time runs at the three corners) and `make -j3 crossings` (doc/corners.rst).
+Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch` and
+`make clock_delay` (design-time runs at the three corners) and `make -j3 crossings` (doc/corners.rst).
 
 ## Tools
 
@@ -108,6 +108,7 @@ Python with the klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
 | Magic 8.3 with the kit's sky130A tech file | draws msb_cell from layout/msb_cell.tcl with the kit's device generators; signoff uses it for DRC, extraction and LVS |
 | Netgen, KLayout | LVS and the kit's KLayout DRC deck, run by signoff; KLayout's Python module draws doc/msb_cell_layout.png |
+| OpenROAD 26Q2, Yosys 0.69 with read_slang, OpenROAD-flow-scripts under $FLOW_HOME | the decoder's flow on sky130hd (flow/run.py, doc/decoder_timing.rst) |
 
 The configuration turns off ngspice's hs compatibility mode for the project's runs and sets xtrtol
 to 7. With hs mode the kit's model parameters took 150 to 200 s to expand for the core and most points
@@ -166,6 +167,8 @@ of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVD
 | margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
 | dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
 | glitch | one MSB and one LSB cell side by side, toggled at 200 MS/s, output currents sensed (design-time) | delay, common-source excursion and glitch charge of each cell, both directions |
+| clock_delay | the whole core with the code held at 128 for 23 ns (design-time) | CLK to CK delay of each edge, CK's duty error, rise and fall times |
+| flow | the decoder through the stock OpenROAD flow at 200 MHz, timed at the slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, the setup and hold of CODE at CLK, the output arrival window, cells |
 
 The design-time benches are configured in bench/design.toml, outside signoff/, so that no sign-off
 starts them. Their msb_cell is the drawn cell's extraction too, and the configuration also holds the
@@ -183,7 +186,7 @@ Conversion samples each period 0.5 ns before the next update.
 Each design failure met on the way is in doc/failures.rst with its cause and fix, and the findings of
 the plan's review, with the tests and runs that cover them, are in doc/design_review.rst. The runs of
 each block's shortest bench at the crossings of the corners (`make -j3 crossings`) are in
-doc/corners.rst.
+doc/corners.rst. The decoder's clocking, constraints and flow results are in doc/decoder_timing.rst.
 
 ## Cost
 
