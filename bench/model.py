@@ -19,8 +19,8 @@ from dacmeas import parameters as extraction
 from dacmeas.io import read_table
 from dacmeas.spectrum import bins, sfdr_dbc
 
-# the model's output holds its average over each eighth of a period; against sixteenths this moved
-# the spectrum below the clock frequency by at most sinc(1/16), 0.06 dB, and halved the run time
+# the model's output holds its average over each eighth of a period, which scales the spectrum up to
+# half the clock frequency by sinc(1/16) at most, 0.06 dB
 STEPS = 8
 
 # mismatch: fixed seeds for the kit's draws in the block runs and for the model's draws
