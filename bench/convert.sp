@@ -1,4 +1,4 @@
-bhadac convert, 30 codes at 200 MS/s that toggle every decoder output
+bhadac convert, 30 codes at 200 MS/s that toggle every decoder output, each at its setup or hold limit
 .include $ROOT/spice/bhadac_core.sp
 .include $ROOT/bench/harness.sp
 
@@ -10,8 +10,8 @@ acodes [code7 code6 code5 code4 code3 code2 code1 code0] convert_codes
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn)
+save v(voutp) v(voutn) v(clk)
 tran 10p 170n 0 40p
-wrdata convert.txt v(voutp) v(voutn)
+wrdata convert.txt v(voutp) v(voutn) v(clk)
 .endc
 .end

@@ -15,18 +15,39 @@ rclk clk_source clk_in 50
 xclkbuf clk_in vss vss clock_supply clock_supply clk sky130_fd_sc_hd__clkbuf_4
 cwire_clk clk vss 20f
 
-* decoder, rtl in icarus, clocked by ck; the output delay is the kit dfxtp_1
-* clock-to-output from its liberty tables (tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95),
-* picked by the supply because each locked corner has its own
-.param tcq = {vdd < 1.75 ? 0.55n : (vdd > 1.85 ? 0.19n : 0.30n)}
-.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_decoder.vvp"] delay={tcq}
+* decoder, rtl in icarus, clocked by ck. The routed decoder's outputs arrive 0.539 to 1.809 ns
+* after ck rises at its clk pin over its slow and fast corners (flow/run.py, 2026-12-21), so
+* the even outputs take the earliest arrival and the odd ones the latest, at every corner, each
+* less 0.1 ns for the buf_2 that stands in for the decoder's output buffer
+.param arrival_early = 0.439n
+.param arrival_late = 1.709n
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_decoder.vvp"] delay={arrival_early}
+.model late_output d_buffer rise_delay={arrival_late - arrival_early} fall_delay={arrival_late - arrival_early} input_load=1e-15
 .model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=80p t_fall=80p
 vrst rst_source 0 pwl(0 0 3n 0 3.1n {vddd})
 adecoder_inputs [ck rst_source] [dck drst] to_digital
 adecoder [dck drst code7 code6 code5 code4 code3 code2 code1 code0] [dmsb30 dmsb29 dmsb28 dmsb27 dmsb26 dmsb25 dmsb24 dmsb23 dmsb22 dmsb21 dmsb20 dmsb19 dmsb18 dmsb17 dmsb16 dmsb15 dmsb14 dmsb13 dmsb12 dmsb11 dmsb10 dmsb9 dmsb8 dmsb7 dmsb6 dmsb5 dmsb4 dmsb3 dmsb2 dmsb1 dmsb0 dlsb6 dlsb5 dlsb4 dlsb3 dlsb2 dlsb1 dlsb0] decoder
 cdecoder_clock ck vss 100f
-adecoder_outputs [dmsb30 dmsb29 dmsb28 dmsb27 dmsb26 dmsb25 dmsb24 dmsb23 dmsb22 dmsb21 dmsb20 dmsb19 dmsb18 dmsb17 dmsb16 dmsb15 dmsb14 dmsb13 dmsb12 dmsb11 dmsb10 dmsb9 dmsb8 dmsb7 dmsb6 dmsb5 dmsb4 dmsb3 dmsb2 dmsb1 dmsb0 dlsb6 dlsb5 dlsb4 dlsb3 dlsb2 dlsb1 dlsb0] [amsb30 amsb29 amsb28 amsb27 amsb26 amsb25 amsb24 amsb23 amsb22 amsb21 amsb20 amsb19 amsb18 amsb17 amsb16 amsb15 amsb14 amsb13 amsb12 amsb11 amsb10 amsb9 amsb8 amsb7 amsb6 amsb5 amsb4 amsb3 amsb2 amsb1 amsb0 alsb6 alsb5 alsb4 alsb3 alsb2 alsb1 alsb0] to_analog
+alate_msb29 dmsb29 lmsb29 late_output
+alate_msb27 dmsb27 lmsb27 late_output
+alate_msb25 dmsb25 lmsb25 late_output
+alate_msb23 dmsb23 lmsb23 late_output
+alate_msb21 dmsb21 lmsb21 late_output
+alate_msb19 dmsb19 lmsb19 late_output
+alate_msb17 dmsb17 lmsb17 late_output
+alate_msb15 dmsb15 lmsb15 late_output
+alate_msb13 dmsb13 lmsb13 late_output
+alate_msb11 dmsb11 lmsb11 late_output
+alate_msb9 dmsb9 lmsb9 late_output
+alate_msb7 dmsb7 lmsb7 late_output
+alate_msb5 dmsb5 lmsb5 late_output
+alate_msb3 dmsb3 lmsb3 late_output
+alate_msb1 dmsb1 lmsb1 late_output
+alate_lsb5 dlsb5 llsb5 late_output
+alate_lsb3 dlsb3 llsb3 late_output
+alate_lsb1 dlsb1 llsb1 late_output
+adecoder_outputs [dmsb30 lmsb29 dmsb28 lmsb27 dmsb26 lmsb25 dmsb24 lmsb23 dmsb22 lmsb21 dmsb20 lmsb19 dmsb18 lmsb17 dmsb16 lmsb15 dmsb14 lmsb13 dmsb12 lmsb11 dmsb10 lmsb9 dmsb8 lmsb7 dmsb6 lmsb5 dmsb4 lmsb3 dmsb2 lmsb1 dmsb0 dlsb6 llsb5 dlsb4 llsb3 dlsb2 llsb1 dlsb0] [amsb30 amsb29 amsb28 amsb27 amsb26 amsb25 amsb24 amsb23 amsb22 amsb21 amsb20 amsb19 amsb18 amsb17 amsb16 amsb15 amsb14 amsb13 amsb12 amsb11 amsb10 amsb9 amsb8 amsb7 amsb6 amsb5 amsb4 amsb3 amsb2 amsb1 amsb0 alsb6 alsb5 alsb4 alsb3 alsb2 alsb1 alsb0] to_analog
 
 * one buf_2 for each decoder output, on a supply of its own, left out of the power figure
 vbuffer_supply buffer_supply 0 {vddd}

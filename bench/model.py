@@ -17,7 +17,7 @@ import runs
 from dacmeas import MeasurementError
 from dacmeas import parameters as extraction
 from dacmeas.io import read_table
-from dacmeas.spectrum import bins, sfdr_dbc
+from dacmeas.spectrum import sfdr_dbc
 
 # the model's output holds its average over each eighth of a period, which scales the spectrum up to
 # half the clock frequency by sinc(1/16) at most, 0.06 dB
@@ -228,8 +228,7 @@ def main():
         figures.append(sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES))
         if figures[-1] == min(figures):
             shutil.copy(folder / "draw" / "model_parameters.txt", folder / "worst_parameters.txt")
-            np.savetxt(folder / "worst_spectrum.txt",
-                       np.abs(bins(time, output, start, codes.PERIOD, TONE_SAMPLES)), fmt="%.6e")
+            shutil.copy(folder / "draw" / "samples.txt", folder / "worst_samples.txt")
     (folder / "draw" / "samples.txt").unlink()
     print(f"draws = {len(figures)}")
     print(f"sfdr_median_dbc = {np.median(figures):.2f}")

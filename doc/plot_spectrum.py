@@ -1,3 +1,4 @@
+import argparse
 import pathlib
 import sys
 
@@ -17,28 +18,42 @@ from dacmeas.spectrum import bins, sfdr_dbc
 
 
 def main():
-    source, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    table = read_table(source, ["time", "v(voutp)", "v(voutn)"])
-    time = table["time"]
-    output = table["v(voutp)"] - table["v(voutn)"]
+    parser = argparse.ArgumentParser()
+    parser.add_argument("source", type=pathlib.Path)
+    parser.add_argument("target", type=pathlib.Path)
+    parser.add_argument("--model", action="store_true",
+                        help="the model bench's samples of the 4096-sample 47.02 MHz tone")
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args()
+
+    if arguments.model:
+        samples = np.loadtxt(arguments.source, ndmin=2)
+        time, output = samples[:, 0], samples[:, 1]
+        length, cycles = 4096, 963
+    else:
+        table = read_table(arguments.source, ["time", "v(voutp)", "v(voutn)"])
+        time, output = table["time"], table["v(voutp)"] - table["v(voutn)"]
+        length, cycles = codes.TONE_SAMPLES, codes.TONE_CYCLES
     start = codes.update_time(codes.LEAD_IN)
-    amplitude = np.abs(bins(time, output, start, codes.PERIOD, codes.TONE_SAMPLES))
-    sfdr = sfdr_dbc(time, output, start, codes.PERIOD, codes.TONE_SAMPLES, codes.TONE_CYCLES)
+    amplitude = np.abs(bins(time, output, start, codes.PERIOD, length))
+    sfdr = sfdr_dbc(time, output, start, codes.PERIOD, length, cycles)
 
     # dBFS against the measured tone
-    level = 20 * np.log10(np.maximum(amplitude[1:], 1e-12) / amplitude[codes.TONE_CYCLES])
-    frequency = np.arange(1, len(amplitude)) / (codes.TONE_SAMPLES * codes.PERIOD) / 1e6
+    level = 20 * np.log10(np.maximum(amplitude[1:], 1e-12) / amplitude[cycles])
+    frequency = np.arange(1, len(amplitude)) / (length * codes.PERIOD) / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.vlines(frequency, -120, level, linewidth=1.2)
-    axes.set_ylim(-100, 5)
+    axes.vlines(frequency, -140, level, linewidth=1.2 if length < 1000 else 0.4)
+    axes.set_ylim(-120 if length > 1000 else -100, 5)
     axes.set_xlim(0, 100)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBFS")
-    axes.set_title(f"23.44 MHz tone, 128 samples at 200 MS/s, SFDR {sfdr:.1f} dBc", fontsize=9)
+    tone = cycles / (length * codes.PERIOD) / 1e6
+    axes.set_title(f"{arguments.title}{tone:.2f} MHz tone, {length} samples at 200 MS/s, SFDR {sfdr:.1f} dBc",
+                   fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(target)
+    figure.savefig(arguments.target)
 
 
 if __name__ == "__main__":

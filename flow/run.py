@@ -25,7 +25,7 @@ def fail(message):
 
 def make(work, log, *targets, **variables):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={work}", "NUM_CORES=2", *targets]
+               f"WORK_HOME={work}", "NUM_CORES=1", *targets]
     command += [f"{name}={value}" for name, value in variables.items()]
     with open(log, "w") as handle:
         status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode

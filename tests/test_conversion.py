@@ -1,6 +1,13 @@
+import pathlib
+import sys
+
 import numpy as np
 import pytest
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import codes
 from dacmeas import MeasurementError
 from dacmeas.conversion import worst_error_lsb
 
@@ -84,3 +91,20 @@ def test_bad_input_fails():
     broken[3000] = np.inf
     with pytest.raises(MeasurementError):
         worst_error_lsb(t, broken, updates, CODES)
+
+
+def test_code_window_at_the_clk_pin():
+    import convert
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = np.where(np.mod(time - 2.672e-9, 5e-9) < 2.5e-9, 1.8, 0.0)
+    changes = codes.convert_times(6)
+    setup, hold = convert.applied_window(time, clock, changes)
+    assert setup == pytest.approx(1.5e-9, abs=2e-12)
+    assert hold == pytest.approx(1.5e-9, abs=2e-12)
+
+    # a change 0.3 ns late shortens the setup alone, one 0.2 ns early the hold alone
+    setup, hold = convert.applied_window(time, clock, [changes[0] - 0.2e-9, changes[1] + 0.3e-9] + changes[2:])
+    assert setup == pytest.approx(1.2e-9, abs=2e-12)
+    assert hold == pytest.approx(1.3e-9, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        convert.applied_window(time, clock, [1e-9])
