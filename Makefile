@@ -83,10 +83,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# datasheet from the last whole run, RUN names it (date and command)
+# datasheet tables and curves from the last whole sign-off in build/signoff; RUN names that run
+RUN_FOLDER := $(BUILD)/signoff/bhadac
+
 datasheet: $(VENV)/ready
-	$(PYTHON) doc/datasheet.py build/signoff/bhadac/spec/values.csv signoff/bhadac.limits.toml doc/datasheet.md --run "$(RUN)" \
-		--cell build/signoff/msb_cell/spec/values.csv signoff/msb_cell.limits.toml
+	$(PYTHON) doc/datasheet.py doc/datasheet.md --run "$(RUN)" --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
+		--signoff $(BUILD)/signoff/msb_cell signoff/msb_cell.limits.toml
+	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/tone.txt doc/spectrum_tt.png
+	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws, " \
+		$(RUN_FOLDER)/spec/model/tt/worst_samples.txt doc/spectrum_model_tt.png
+	$(PYTHON) doc/plot_linearity.py $(RUN_FOLDER) doc/linearity.png
+	$(PYTHON) doc/plot_step.py $(RUN_FOLDER)/spec/step/tt/step.txt doc/step_tt.png
 
 clean:
 	rm -rf $(BUILD)

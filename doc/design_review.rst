@@ -53,7 +53,7 @@ simulations of the first design.
      - serious
      - Decoder clocked by CK from clock_buffer; its outputs reach the cells after the kit
        flip-flop's clock-to-output delay and a buf_2, while the latch is closed.
-     - conversion and sfdr_23 rows; decoder_hold once the flow carries the output constraint
+     - conversion and sfdr_23 rows; decoder_hold row (flow bench, outputs held past CK rising)
    * - R6
      - The SFDR budget added same-bin terms by power and missed 48 dBc at 47.02 MHz.
      - serious
@@ -170,19 +170,24 @@ simulations of the first design.
        of clock tree, 1.0 ns of flip-flop and 0.9 ns of buffers and wire at the slow corner the
        data arrive at 2.6 ns, with the latches open.
      - serious
-     - Not built yet. The flow must constrain every decoder output to arrive before CK falls,
-       less the latch's setup and the clock's duty error, and to hold until the latches close;
-       the whole-circuit benches then take the routed decoder's earliest and latest arrivals.
-     - decoder_setup and decoder_hold rows, pending with the flow
+     - flow/constraint.sdc times every decoder output against the falling edge of CK, less a
+       latch setup of 0.2 ns and a duty error of 25 ps, and holds it 0.1 ns past the rising
+       edge. The whole-circuit benches give the even outputs the routed decoder's earliest
+       arrival (0.539 ns after CK rises) and the odd ones its latest (1.809 ns), at every corner.
+     - decoder_setup and decoder_hold rows (flow bench); conversion, sfdr_23, settle and
+       supply_spur rows through bench/harness.sp
    * - CODE timing at CLK
      - CODE is registered on CK, which trails CLK by clock_buffer and the decoder's clock tree,
        about 0.9 ns at a slow corner. A host register on CLK then changes CODE near the capturing
        edge, and a step from 127 to 128 can register as 255 or 0.
      - serious
-     - Not built yet. CODE gets setup and hold times at CLK, taken from the flow with
-       clock_buffer's least and greatest delay in its input constraints, and the conversion bench
-       applies CODE at those limits.
-     - decoder_setup and decoder_hold rows and the conversion bench, pending with the flow
+     - CODE has a setup and a hold of 1.5 ns at the rising edge of CLK. The flow takes
+       clock_buffer's least and greatest delay (0.246 and 0.360 ns, bench/clock_delay.sp) as the
+       clock's source latency, so the paths from CODE are timed from CLK; they need -0.22 ns of
+       setup and 0.79 ns of hold. The conversion bench applies each code at one of the two limits
+       at the CLK pin.
+     - decoder_setup and decoder_hold rows (flow bench); conversion row, with the window it
+       applied printed as code_setup_ns and code_hold_ns
 
 Design-time runs
 ----------------

@@ -202,3 +202,22 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - The benches simulate the extraction less those dummies, written by layout/active_netlist.py
        from ``signoff extract`` and named by the cell's extracted key; signoff checks that it
        matches the schematic.
+   * - dac_decoder flow
+     - The flow's port buffers on sky130hd defaulted to its smallest buffer, the delay cell
+       clkdlybuf4s15, which cost about 0.3 ns on every output to the cell latches; setup slack was
+       0.131 ns.
+     - BUFFER_PORTS_ARGS names buf_2, and setup slack is 0.352 ns (flow bench, 2026-12-21).
+   * - model bench
+     - The Monte Carlo run of the latch and driver delay spent its time in the operating point,
+       which grew with the square of its cells: 50 lsb_cells took 80 s and 100 took 270 s.
+     - The delay spread comes from 30 cells, with a sampling error of about 13 %.
+   * - model bench
+     - No edge table settled to 1e-4 of its cell's current within the period, because the LSB
+       cell's output overshoots by 4.7 % and decays over about 2 ns, and every cell steps by about
+       1e-3 at the rising CK edge, so the model evaluated all eight steps of every edge.
+     - An edge counts as settled once it stays within 2e-3 of its cell's current and a skew of
+       10 ps moves it by less than that.
+   * - whole-circuit benches
+     - With a 40 ps limit on the time step, the 700 ns tone took 20,643 time points.
+     - An 80 ps limit took 14,300 and 15.9 minutes of CPU at tt, reading 60.89 dBc and 5.958 mW
+       against 60.70 dBc and 5.957 mW (tone at tt, 2026-12-21).

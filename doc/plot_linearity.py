@@ -1,3 +1,4 @@
+import csv
 import pathlib
 import sys
 
@@ -16,8 +17,23 @@ from dacmeas.linearity import transfer
 from static import COUNTS, codes_in_order
 
 
+def worst_sample(run):
+    """The static run folder and name of the sample with the largest INL in a signoff run's values."""
+    with (run / "spec" / "values.csv").open() as handle:
+        records = [record for record in csv.DictReader(handle) if record["row"] == "inl"]
+    if not records:
+        raise SystemExit(f"{run}: no inl row in spec/values.csv")
+    where = max(records, key=lambda record: float(record["value"]))["where"]
+    return run / "spec" / "static" / where.replace(" ", "_") / "static.txt", where
+
+
 def main():
-    source, target, label = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3]
+    # either a static run's table, the picture and its title, or a signoff run folder and the picture
+    if len(sys.argv) == 3:
+        source, where = worst_sample(pathlib.Path(sys.argv[1]))
+        target, label = pathlib.Path(sys.argv[2]), f"static sample with the largest INL, {where}"
+    else:
+        source, target, label = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), sys.argv[3]
     table = read_table(source, COUNTS + ["v(voutp)", "v(voutn)"])
     order = codes_in_order(table["v(msb_count)"], table["v(lsb_count)"])
     levels = (table["v(voutp)"] - table["v(voutn)"])[order]

@@ -11,9 +11,11 @@ TYPES = ("msb", "lsb")
 DIRECTIONS = ("on", "off")
 SIDES = ("p", "n")
 
-# an edge is over once every table stays this close to its settled value, as a share of the cell;
-# the clock's own feedthrough moves a settled msb cell by about 1e-3
+# an edge is over once every table stays this close to its settled value, as a share of the cell,
+# and a skew of SKEW_BOUND ps moves it by less than that; the clock's own feedthrough moves a settled
+# msb cell by about 1e-3
 SETTLED = 2e-3
+SKEW_BOUND = 10.0
 
 # the settled levels around an edge are averaged over this long, ending this long before the edge
 LEVEL_AVERAGE = 0.3e-9
@@ -93,7 +95,7 @@ def settled_steps(tables):
         for direction, entry in by_direction.items():
             final = np.array([1.0, 0.0]) if direction == "on" else np.array([0.0, 1.0])
             away = np.abs(entry["shape"] - final[:, None]).max(axis=0) > SETTLED
-            moving = np.abs(entry["slope"]).max(axis=0) * 1e3 > SETTLED
+            moving = np.abs(entry["slope"]).max(axis=0) * SKEW_BOUND > SETTLED
             busy = np.flatnonzero(away | moving)
             if busy.size:
                 last = max(last, int(busy[-1]) + 1)
