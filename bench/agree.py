@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import signal
 import sys
 
@@ -12,8 +13,14 @@ import numpy as np
 import codes
 import model
 import runs
+from dacmeas import MeasurementError
 from dacmeas.io import read_table
-from dacmeas.spectrum import bins, sfdr_dbc
+from dacmeas.spectrum import bins, joined, sfdr_dbc
+
+# the transistor tone plays its record in four runs side by side, each a quarter of it after the
+# same lead-in of eight periods as the whole, so that this bench, which starts after most others
+# in a sign-off, ends with them
+PARTS = 4
 
 
 def largest_spur(time, output, start):
@@ -22,18 +29,41 @@ def largest_spur(time, output, start):
     return int(np.argmax(power)) + 1
 
 
+def part_decks(folder, header, netlist):
+    """The tone deck once for each quarter of the record, with its own codes and a shorter run."""
+    record = codes.tone()[codes.LEAD_IN:]
+    share = len(record) // PARTS
+    text = (ROOT / "bench" / "tone.sp").read_text()
+    folders = []
+    for part in range(PARTS):
+        sequence = [record[(part * share + index) % len(record)] for index in range(-codes.LEAD_IN, share)]
+        stop = codes.update_time(len(sequence)) + codes.PERIOD
+        deck, vectors = re.subn(r"\$ROOT/build/bench/tone\.vec", "part.vec", text)
+        deck, runs_found = re.subn(r"(?m)^tran 10p \S+ 0 (\S+)$", rf"tran 10p {stop * 1e9:.0f}n 0 \1", deck)
+        if vectors != 1 or runs_found != 1:
+            raise MeasurementError("bench/tone.sp no longer holds one tone.vec and one tran line")
+        place = folder / f"transistor_{part}"
+        runs.write_deck(place, deck, header, netlist)
+        (place / "part.vec").write_text(codes.vector_file(sequence))
+        folders.append(place)
+    return folders
+
+
 def main():
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(f"stopped by signal {number}"))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # the transistor tone and the model's block runs side by side
-    runs.write_deck(folder / "transistor", ROOT / "bench" / "tone.sp", header, netlist)
-    runs.simulate([folder / "transistor"] + model.nominal_decks(folder, header, netlist))
+    parts = part_decks(folder, header, netlist)
+    runs.simulate(parts + model.nominal_decks(folder, header, netlist))
     start = codes.update_time(codes.LEAD_IN)
 
-    table = read_table(folder / "transistor" / "tone.txt", ["time", "v(voutp)", "v(voutn)"])
-    transistor = (table["time"], table["v(voutp)"] - table["v(voutn)"])
+    records = []
+    for place in parts:
+        table = read_table(place / "tone.txt", ["time", "v(voutp)", "v(voutn)"])
+        records.append((table["time"], table["v(voutp)"] - table["v(voutn)"]))
+    transistor = joined(records, start, codes.PERIOD, codes.TONE_SAMPLES)
 
     # the model with the nominal parameters of the corner, as the transistor tone has no mismatch
     parameters = model.nominal(folder)

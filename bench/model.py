@@ -135,14 +135,8 @@ def nominal(folder):
     return result
 
 
-def mismatch(folder, header, netlist, unit_drain):
+def spreads(folder):
     """Spread of the unit current and of the latch and driver delay, from the kit's mismatch."""
-    header = mismatch_header(header, folder)
-    runs.write_deck(folder / "units", units_deck(unit_drain), header, netlist)
-    runs.write_deck(folder / "delays", delays_deck(), header, netlist)
-    runs.simulate([folder / "units"])
-    runs.simulate([folder / "delays"])
-
     names = [f"i(vsense{unit})" for unit in range(UNIT_SAMPLES)]
     units = read_table(folder / "units" / "units.txt", names)
     unit_spread = extraction.spread([units[name][0] for name in names])
@@ -150,7 +144,7 @@ def mismatch(folder, header, netlist, unit_drain):
     names = [f"v(xcell{cell}.gp)" for cell in range(DELAY_SAMPLES)]
     table = read_table(folder / "delays" / "delays.txt", ["time", "v(ck)", "v(vlow)", "v(voff)"] + names)
     delays = extraction.gate_delays(table["time"], table["v(ck)"], table["v(vlow)"], table["v(voff)"],
-                               [table[name] for name in names])
+                                    [table[name] for name in names])
     return unit_spread, {direction: extraction.spread_ps(values) for direction, values in delays.items()}
 
 
@@ -203,9 +197,14 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    runs.simulate(nominal_decks(folder, header, netlist))
+    # the block runs side by side; the units hold their drains at the level that the dc run finds
+    mismatched = mismatch_header(header, folder)
+    runs.write_deck(folder / "delays", delays_deck(), mismatched, netlist)
+    runs.simulate(nominal_decks(folder, header, netlist) + [folder / "delays"])
     parameters = nominal(folder)
-    unit_spread, delay_spread = mismatch(folder, header, netlist, parameters["unit_drain_v"])
+    runs.write_deck(folder / "units", units_deck(parameters["unit_drain_v"]), mismatched, netlist)
+    runs.simulate([folder / "units"])
+    unit_spread, delay_spread = spreads(folder)
     print_parameters(parameters)
     print(f"unit_spread_pct = {unit_spread * 100:.3f}")
     for direction in extraction.DIRECTIONS:

@@ -148,8 +148,13 @@ and hold of CODE at CLK hold with 1.72 ns and 0.71 ns to spare. A negative setup
 may still change up to 0.222 ns after the CLK edge. The latest output arrives 0.67 ns before CK
 falls at the slow corner, against the 0.2 ns that the latch is given.
 
-The whole-circuit benches still give the decoder's outputs a kit flip-flop's clock-to-output delay
-and a buf_2, which is shorter than the window above.
+The whole-circuit benches take this window (bench/harness.sp): the decoder's even outputs reach
+the cells 0.539 ns after CK rises and its odd ones 1.809 ns after, each through a buf_2 that stands
+in for the output buffer, at every corner. The conversion bench also applies each code at one of
+the two limits of CODE at the CLK pin, and prints the setup and hold that it applied.
+
+With one thread (NUM_CORES = 1, as committed) the same command on 2026-12-21, with an empty HOME,
+gave the same figures in 210 s of wall time and 203 s of CPU.
 
 The flow's own KLayout DRC and LVS of the GDS were not run. signoff makes no timing checks of its
 own on this configuration, which is of kind models, so the figures above are the flow's.

@@ -74,6 +74,14 @@ msb_cell extracted (bench/tone.sp) and on the model with the nominal parameters 
 with no mismatch draw since the transistor tone has none. It prints the two SFDR figures, their
 absolute difference as agree.gap_db, and the largest spur bin of each spectrum.
 
+The transistor tone runs as four runs side by side, each playing a quarter of the record after the
+same eight periods of lead-in as the whole tone, and the quarters are joined into one record
+(dacmeas.spectrum.joined). The bench starts late in a sign-off, because signoff starts the rows'
+benches in the order of the rows, and a whole run of 16.5 minutes set the end of CI. On 2026-12-21
+at tt the joined record read 60.50 dBc, where one whole run (the CI run of commit cc855a9) read
+60.67 dBc; the first quarter matched the whole run exactly, and the others differed on the edges by
+up to 4.7 LSB and by 0.015 to 0.034 LSB on average, as the time steps of the runs differ.
+
 Results
 -------
 

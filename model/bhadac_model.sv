@@ -1,13 +1,12 @@
 `timescale 1ps / 1fs
 
-// real-number model of bhadac_core from ck and the decoder's outputs to the two load voltages.
-// The output current on each side is the sum of the currents of the cells steered there. A cell
-// that moves follows the edge of its type and direction, measured from the falling edge of ck,
-// shifted by its own skew, which is taken to first order because it is far shorter than the edge:
+// each side's current is the sum over the cells steered there; a cell that moves follows the edge
+// of its type and direction from the falling edge of ck, shifted by its own skew to first order,
+// since the skew is far shorter than the edge:
 //   i_side(t) = sum over settled cells of current
 //             + sum over moving cells of current * (shape(t) - skew * slope(t))
 //   v_side(t) = i_side(t) / (1 / load + sum over cells of the conductance of its state on that side)
-// Every value is a period's parameter file, written from block simulations.
+// the parameters come from the file that bench/model.py writes from block simulations
 module bhadac_model #(
     parameter string PARAMETERS = "model_parameters.txt"
 ) (

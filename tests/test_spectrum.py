@@ -163,3 +163,33 @@ def test_spur_beside_existing_harmonic(offset):
     noisy_bins = bins(t, noisy, LEAD * PERIOD, PERIOD, N)
     magnitudes = abs(abs(noisy_bins[31]) - abs(quiet_bins[31])) / abs(quiet_bins[SIGNAL])
     assert 20 * np.log10(magnitudes) < -52
+
+
+def test_joined_record_equals_the_whole():
+    from dacmeas.spectrum import joined
+    period, length, cycles = 5e-9, 128, 15
+    start = 8 * period
+
+    def tone(t):
+        phase = 2 * np.pi * cycles * (t - start) / (length * period)
+        return np.sin(phase) + 0.01 * np.sin(3 * phase)
+
+    time = np.arange(0, start + length * period + period, period / 100)
+    share = length // 4 * period
+    local = np.arange(0, start + share + period, period / 100)
+    parts = [(local, tone(local + index * share)) for index in range(4)]
+    joined_time, joined_value = joined(parts, start, period, length)
+    assert np.all(np.diff(joined_time) > 0)
+    assert sfdr_dbc(joined_time, joined_value, start, period, length, cycles) == pytest.approx(
+        sfdr_dbc(time, tone(time), start, period, length, cycles), abs=0.01)
+
+    # the runs in the wrong order move the harmonic's share of the record
+    swapped = [parts[1], parts[0], parts[2], parts[3]]
+    assert sfdr_dbc(*joined(swapped, start, period, length), start, period, length, cycles) < 35
+
+    # a run that stops short of its share, or a record that does not split evenly, must fail
+    short = (local[local < start + share / 2], tone(local[local < start + share / 2]))
+    with pytest.raises(MeasurementError):
+        joined(parts[:3] + [short], start, period, length)
+    with pytest.raises(MeasurementError):
+        joined(parts[:3], start, period, length)

@@ -79,3 +79,27 @@ def spur_dbfs(t_quiet, v_quiet, t_noisy, v_noisy, t_start_quiet, t_start_noisy,
     if difference.max() == 0:
         raise MeasurementError("the two records are identical")
     return float(20 * np.log10(difference.max() / full_scale))
+
+
+def joined(parts, start, period, length):
+    """One record from runs that each played a share of it after a lead-in of their own.
+
+    parts is a list of (time, value) in the order of the record; each run's share of `length`
+    periods starts at `start` in its own time, and is moved to follow the share before it. The
+    first run keeps its lead-in and the last all that follows its share. Returns (time, value) with
+    the record starting at `start`.
+    """
+    if not parts or length % len(parts):
+        raise MeasurementError(f"{len(parts)} runs cannot share a record of {length} periods")
+    share = length // len(parts) * period
+    times, values = [], []
+    for index, (t, v) in enumerate(parts):
+        t, v = _waveform(t, v)
+        if t[-1] < start + share - 1e-6 * period or (index == 0 and t[0] > start - LEAD_IN_PERIODS * period):
+            raise MeasurementError(f"run {index} does not cover its share of the record")
+        keep = (t < start + share) | (index == len(parts) - 1)
+        if index:
+            keep &= t >= start
+        times.append(t[keep] + index * share)
+        values.append(v[keep])
+    return np.concatenate(times), np.concatenate(values)

@@ -113,7 +113,7 @@ klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch` 
 |---|---|
 | `signoff` | the project's sign-off: it runs every bench at every corner and sample and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation; the decoder runs in it as RTL through Icarus |
-| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim, and runs the decoder's logic benches |
+| Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim, and runs the decoder's logic benches and the real-number model |
 | Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
 | Magic 8.3 with the kit's sky130A tech file | draws msb_cell from layout/msb_cell.tcl with the kit's device generators; signoff uses it for DRC, extraction and LVS |
@@ -135,8 +135,8 @@ tone at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and
 | VSS | ground | 0 | one ground for both supplies |
 | VREF | input | 0.600 V | reference from the host's bandgap, gate input only |
 | CLK | input | CMOS | 200 MHz sample clock |
-| RST_N | input | CMOS | resets the decoder registers to code 0 |
-| CODE[7:0] | input | CMOS | straight binary, registered on the rising edge of CK |
+| RST_N | input | CMOS | asynchronous, active low; resets the decoder registers to code 0 |
+| CODE[7:0] | input | CMOS | straight binary, with 1.5 ns of setup and hold at the rising edge of CLK; registered on the rising edge of CK |
 | VOUTP, VOUTN | output | 0 to 0.21 V | differential output across the internal loads |
 
 The analog core `bhadac_core` (spice/bhadac_core.sp) has the ports AVDD DVDD VSS VREF CLK CK
@@ -156,26 +156,32 @@ of CK.
 | msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn and extracted (doc/msb_cell_layout.rst) |
 | lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode; a 35 fF MIM capacitor from its common-source node to VSS and the drawn msb_cell's wire loads on its latch, driver and switch nets |
 | bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, and estimated wire loads on the output, clock and bias lines |
-| dac_decoder | rtl/dac_decoder.sv | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register |
+| dac_decoder | rtl/dac_decoder.sv, flow/ | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register; 155 sky130_fd_sc_hd cells after the OpenROAD flow (doc/decoder_timing.rst) |
+| model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
-The benches are plain ngspice decks in bench/, each with its Python post, but for the supply bench,
-whose bench/supply.py runs its deck twice side by side, and the decoder bench, whose bench/decoder.py
-compiles and runs two SystemVerilog testbenches in Icarus. The whole-circuit benches
-(convert, tone, supply, step) run the decoder as RTL in d_cosim with Icarus, clocked by CK, and give
-each decoder output the kit dfxtp_1's clock-to-output delay and a sky130_fd_sc_hd__buf_2 on a supply
-of its own. CLK comes through a kit clkbuf_4 on a quiet supply, and AVDD and DVDD through 0.5 ohm.
+The benches are plain ngspice decks in bench/, each with its Python post, but for five command
+benches: bench/supply.py runs its deck twice side by side, bench/model.py runs the model's block
+decks and then the model, bench/agree.py runs the tone deck and the model, bench/decoder.py compiles
+and runs two SystemVerilog testbenches in Icarus, and flow/run.py runs the OpenROAD flow. The
+whole-circuit benches (convert, tone, supply, step, agree) run the decoder as RTL in d_cosim with
+Icarus, clocked by CK (bench/harness.sp). Its even outputs reach the cells at the routed decoder's
+earliest arrival after CK rises and its odd ones at the latest, each through a
+sky130_fd_sc_hd__buf_2 on a supply of its own. CLK comes through a kit clkbuf_4 on a quiet supply,
+and AVDD and DVDD through 0.5 ohm.
 
 | bench | stimulus | prints |
 |---|---|---|
 | static | 256 dc codes on the cell inputs, CK held low, the MSB count swept within each LSB count | dnl_lsb, inl_lsb, full_scale_ma |
-| convert | 30 codes at 200 MS/s that toggle every decoder output | error_lsb |
+| convert | 30 codes at 200 MS/s that toggle every decoder output, each applied at the setup or the hold limit of CODE at the CLK pin | error_lsb, and the code_setup_ns and code_hold_ns that it applied |
 | tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
 | supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
 | loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
 | step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb |
+| model | block runs at the corner (cell currents, output conductances, load, edges, and the spreads of the unit current and of the latch and driver delay from the kit's mismatch), then the model in Icarus on the 4096-sample tone of 963 cycles (47.0215 MHz) for 100 fixed-seed draws | sfdr_dbc (worst draw), sfdr_median_dbc, sfdr_nominal_dbc and every parameter |
+| agree | the tone deck at tt, and the model with the nominal parameters of tt on the same 128 codes | gap_db, both SFDR figures and both largest spur bins |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
-| decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
+| decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later, and the settled output of the model with ideal cells against the code within half an LSB; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
 | margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
 | dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
 | glitch | one MSB and one LSB cell side by side, toggled at 200 MS/s, output currents sensed (design-time) | delay, common-source excursion and glitch charge of each cell, both directions |
