@@ -250,7 +250,9 @@ alone).
 Every row of the specification still holds at every crossing. The drawn latch and driver are
 slower than the schematic's, so the DVDD sensitivity, a budget of the plan that serves the
 supply_spur row, is over its 30 ps at slow_cold (30.6 ps) and at slow_cold_passives_low (31.2 ps).
-The supply_spur row read -57.13 dBFS at slow_cold in the CI run of 2026-12-21, against -50. Both
+The supply_spur row read -57.13 dBFS at slow_cold in the CI run of commit 66880d5 and -56.76 dBFS
+in that of commit 66aabfc, whose benches take the routed decoder's arrivals and an 80 ps limit on
+the time step, both on 2026-12-21, against -50. Both
 budget misses are listed in signoff/pending. The settling of the 7 to 8 step is longest at slow_hot,
 1.11 ns, and the step's peak is 2.2 to 2.3 LSB at every crossing.
 

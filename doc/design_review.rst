@@ -313,7 +313,8 @@ and moved 50.8 ps for 100 mV at slow_cold.
 On the extracted cell the latch and driver stay within the 300 ps budget, but at slow_cold they move
 by 30.6 ps for 100 mV, 0.6 ps over the 30 ps budget that was set to keep the square wave's
 sidebands below -57 dBFS. The supply_spur row, which that budget serves, read -57.13 dBFS at
-slow_cold on the extracted core in the CI run of 2026-12-21, against its -50 dBFS. The miss is listed in signoff/pending.
+slow_cold on the extracted core in the CI run of commit 66880d5 and -56.76 dBFS in that of commit
+66aabfc (2026-12-21), against its -50 dBFS. The miss is listed in signoff/pending.
 
 VLOW and VOFF under load (VLOW sink). A scratch deck of dac_bias alone with a dc current drawn from
 VOFF into VLOW, as the gates draw it, on 2026-12-20. All 38 cells toggling every period draw about

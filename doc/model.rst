@@ -85,4 +85,69 @@ up to 4.7 LSB and by 0.015 to 0.034 LSB on average, as the time steps of the run
 Results
 -------
 
-<!-- results from the CI run, filled in with the run named there -->
+From the CI run of 2026-12-21 on a clean clone of commit 66aabfc (``signoff run
+signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner. Currents are per cell at 0 V,
+conductances per cell, delays from the falling CK edge at the cell to the differential output
+current crossing halfway, averaged over both directions, and the SFDR figures are of the 47.02 MHz
+tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - msb cell current (uA)
+     - 63.719
+     - 57.807
+     - 70.070
+   * - lsb cell current (uA)
+     - 7.9866
+     - 7.2369
+     - 8.8062
+   * - msb cell conductance on and off (nS)
+     - 62.99 and 0.887
+     - 43.05 and 0.071
+     - 131.3 and 8.87
+   * - lsb cell conductance on and off (nS)
+     - 3.605 and 0.0019
+     - 2.916 and 0.0011
+     - 4.948 and 0.0141
+   * - load (ohm)
+     - 99.90
+     - 110.55
+     - 90.11
+   * - msb and lsb delay (ps)
+     - 184.1 and 193.1
+     - 238.3 and 240.8
+     - 147.3 and 153.9
+   * - steps until every edge has settled
+     - 5
+     - 5
+     - 4
+   * - unit current spread (%)
+     - 1.225
+     - 1.455
+     - 1.017
+   * - latch and driver delay spread, on and off (ps)
+     - 2.89 and 2.48
+     - 4.21 and 3.66
+     - 2.35 and 2.17
+   * - SFDR with nominal cells (dBc)
+     - 68.53
+     - 68.53
+     - 68.52
+   * - SFDR, median of 100 draws (dBc)
+     - 68.51
+     - 68.49
+     - 68.51
+   * - SFDR, worst of 100 draws, model_sfdr_47 (dBc)
+     - 60.69
+     - 59.64
+     - 62.04
+
+The worst draw at tt, run again from its parameter file in the model testbench, read 61.27 dBc with
+its skews set to zero and 68.53 dBc with nominal currents and its own skews, so its unit currents
+set it. The LSB cell carries 0.15 to 0.54 % more than an eighth of an MSB cell, within the unit
+spread.

@@ -26,49 +26,61 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 66880d5, which runs
-`signoff run` on signoff/msb_cell.toml and signoff/bhadac.toml). The source of every transistor
-figure is the whole circuit with the drawn msb_cell extracted (capacitance only) in all 31 places and
-every other block as its schematic with estimated wire loads, and the decoder as RTL; signoff prints
-such rows as met on the schematic, because some of their blocks are schematics. The cs_excursion row
-is the drawn msb_cell alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
-samples. doc/datasheet.md lists every row with its worst corner.
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit COMMIT, which runs
+`signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
+of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
+in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
+RTL; signoff prints such rows as met on the schematic, because some of their blocks are schematics.
+The model rows come from the real-number model with parameters from block runs at the same corner,
+the decoder rows from the RTL in Icarus and from the routed decoder, and the cs_excursion row from
+the drawn msb_cell alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
+samples, and the model rows the worst of 100 draws. doc/datasheet.md lists every row with its worst
+corner and the figures that no row judges.
 
 | row, bench | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.130 | 0.147 | 0.140 | extracted msb_cell in the core | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.308 | 0.363 | 0.260 | extracted msb_cell in the core | met |
-| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | extracted msb_cell in the core | met |
-| conversion, convert | <= 1 LSB | 0.275 | 0.250 | 0.298 | extracted msb_cell in the core | met |
-| sfdr_23, tone | >= 45 dBc | 60.70 | 60.87 | 60.85 | extracted msb_cell in the core | met |
-| supply_spur, supply | <= -50 dBFS | -62.32 | -57.13 | -63.59 | extracted msb_cell in the core | met |
-| settle, step | <= 4 ns | 0.883 | 0.956 | 0.872 | extracted msb_cell in the core | met |
-| power, tone | <= 12 mW | 5.957 | | | extracted msb_cell in the core | met |
-| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | extracted msb_cell in the core | met |
-| startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | extracted msb_cell in the core | met |
+| dnl, static, 10 samples | < 0.5 LSB | 0.130 | 0.147 | 0.140 | transistors, extracted msb_cell in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.308 | 0.363 | 0.260 | transistors, extracted msb_cell in the core | met |
+| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell in the core | met |
+| conversion, convert | <= 1 LSB | 0.275 | 0.252 | 0.298 | transistors, extracted msb_cell in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.67 | 60.93 | 60.97 | extracted msb_cell in the core | met |
+| supply_spur, supply | <= -50 dBFS | -62.37 | -56.76 | -64.02 | transistors, extracted msb_cell in the core | met |
+| settle, step | <= 4 ns | 0.883 | 0.956 | 0.871 | extracted msb_cell in the core | met |
+| power, tone | <= 12 mW | 5.958 | | | transistors, extracted msb_cell in the core | met |
+| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | transistors, extracted msb_cell in the core | met |
+| startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | transistors, extracted msb_cell in the core | met |
+| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.69 | 59.64 | 62.04 | model | met |
+| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.69 | 59.64 | 62.04 | model | met |
+| agreement, agree | <= 3 dB | AGREE | | | model and extracted msb_cell in the core | met |
+| decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
+| decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
+| decoder_routed, flow | 0 violations | 0 | | | routed decoder, OpenROAD | met |
+| decoder_setup, flow | >= 0 ns | 0.352 | | | routed decoder, slow and fast Liberty | met |
+| decoder_hold, flow | >= 0 ns | 0.280 | | | routed decoder, slow and fast Liberty | met |
 | cs_excursion, switching | <= 50 mV | 17.51 | 17.36 | 19.89 | extracted msb_cell alone | met |
-| model_sfdr_47, agreement, decoder_routed, decoder_setup, decoder_hold | | | | | | not built, in signoff/pending |
 
-The decoder_bench and decoder_reset rows were not in that run. `signoff sim signoff/bhadac.toml
-decoder --corner tt` on 2026-12-21 gave 0 failed checks (at most 0) and 0 unknown outputs (at most 0),
-both met, from the RTL in Icarus.
+signoff/msb_cell.toml also found zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match of 37 devices and 158 fF of extracted wiring. The decoder rows and the flow take
+no circuit corner; the flow times its own slow and fast Liberty corners (doc/decoder_timing.rst).
 
-signoff/msb_cell.toml ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's
-full rules, an LVS match of 37 devices, the capacitance-only extraction (158 fF of wiring) and the
-cs_excursion row. signoff/bhadac.toml ended SIGNOFF OPEN, with only the rows of signoff/pending
-failing.
+The model's 47.02 MHz tone reads 68.5 dBc with the nominal cells at every corner and a median of
+68.5 dBc over the draws, so the quantization of the 4096-sample record limits most draws. The worst
+draw is set by its unit currents: the worst draw at tt, run again from its parameter file, read
+61.27 dBc with its skews set to zero and 68.53 dBc with nominal currents and its own skews (model
+testbench in Icarus, 2026-12-21). The model and the transistors put their largest spur of the
+23.44 MHz tone in the same bin, 49.
 
-Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.061 mW and
-7.048 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
+Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.053 mW and
+7.050 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
 327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.30, 2.22 and 2.46 LSB from its
-final level, with a net glitch area of 0.750, 0.366 and 0.841 LSB ns. With the 100 us ramp the
+final level, with a net glitch area of 0.751, 0.366 and 0.841 LSB ns. With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
 
 ![spectrum of the 23.44 MHz tone at tt](doc/spectrum_tt.png)
 
-![DNL and INL of the worst static sample](doc/linearity_slow_cold.png)
+![DNL and INL of the worst static sample](doc/linearity.png)
 
 The DNL pattern repeats every eight codes because the same seven LSB cells serve every MSB step, so
 their mismatch returns in each group; the INL bow is the random walk of the MSB cells' mismatch.
@@ -80,16 +92,18 @@ and the driver and latch on top.
 
 ![the drawn msb_cell](doc/msb_cell_layout.png)
 
-Two planted faults are caught on every run. tests/faults/rset_short.patch (RSET drawn 4 um short)
-fails the full_scale row, and tests/faults/switch_well_avdd.patch (the switch pair's n-well strapped
-to AVDD in the layout) fails LVS of the drawn cell. The logic fault,
-tests/faults/decoder_first_row_column.patch (the first row of the MSB matrix takes its column term
-by k / 4 for k % 4, so codes 8 to 31 turn on up to three MSB cells too many), was not in that run.
-On 2026-12-21 `signoff run signoff/bhadac.toml --only faults`, in a scratch copy whose configuration
-held this fault alone, caught it on the decoder_bench row at tt with 6150 failed checks (6144 in the
-walk, 6 in the reset test). Whatever is not met or not built yet (the model, the decoder's flow, the
-model's fault, and two budgets of the plan that the crossings and the drawn cell miss) stands in
-signoff/pending, which CI prints at its end.
+Four planted faults are caught on every run, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by, in the same run |
+|---|---|---|
+| tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, RSET_FIGURE |
+| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, LSB_FIGURE |
+| tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn cell |
+| tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, DECODER_FIGURE |
+
+What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
+crossings and the drawn cell miss, which no row of the specification reads, and one item on the
+sign-off tool itself.
 
 ## Set-up
 
@@ -105,7 +119,9 @@ build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs 
 Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
 `make layout` and `make layout_png` (the drawn cell and its picture, which needs a Python with the
 klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch` and `make clock_delay`
-(design-time runs at the three corners) and `make -j3 crossings` (doc/corners.rst).
+(design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
+`make datasheet RUN="..."`, which fills the tables and curves of doc/datasheet.md from the last whole
+sign-off in build/signoff and names that run.
 
 ## Tools
 
@@ -208,28 +224,37 @@ doc/corners.rst. The decoder's clocking, constraints and flow results are in doc
 
 ## Cost
 
-The whole CI run took 40.2 minutes (2,412 s) on eight cores, on 2026-12-21 with the commit named
-above; its longest runs are the tone and supply benches, which start after the static sweeps. A
-second CI run on a clean clone of commit 3c85338, after changes to the documents, the design-time
-targets and the tests only, gave every figure the same and took 42.5 minutes (2,547 s). The
-time of one run is its wall time in that CI run, while eight sign-off runs shared the eight cores
-(eleven ngspice processes while the supply bench ran, since each of its runs holds two), with one
-ngspice thread a run. A run alone takes less: the step at tt took 5.2 minutes of CPU (`signoff sim
-signoff/bhadac.toml step --corner tt`, 2026-12-21).
+The whole CI run of commit COMMIT took CITIME on eight cores, on 2026-12-21, with an empty HOME.
+signoff starts the benches of the rows in the order of the rows, each run on its own core: the 31
+static runs first, then the conversion, tone and supply runs, and the agreement bench near the end,
+after the model. An earlier CI run of commit cc855a9, with the agreement bench's transistor tone as
+one run, passed with the same verdicts and took 55.7 minutes (3,344 s), because that run of 16.5
+minutes started 33 minutes in; the bench now plays its tone in four quarters side by side
+(doc/model.rst). The planted faults run after every bench.
 
-| bench | runs in a whole sign-off | wall time of one run |
-|---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 2.0 to 2.8 minutes |
-| convert | 3 | 5.6 to 6.9 minutes |
-| tone | 3 | 23.8 to 24.7 minutes |
-| supply | 3, each two ngspice runs side by side | 23.3 to 24.9 minutes |
-| step | 3 | 7.1 to 7.6 minutes |
-| loop | 3 | 1.5 to 1.6 minutes |
-| startup | 6 | 1.6 to 2.7 minutes |
-| rset_short fault, static at tt | 1 | 2.4 minutes |
-| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | 0.5 minutes |
+The CPU time of one run alone is that of `signoff sim signoff/bhadac.toml BENCH --corner CORNER`
+under /usr/bin/time on 2026-12-21, with the other runs of the day sharing the machine; the wall time
+in CI is from the run folders' files, while eight sign-off runs shared the eight cores.
 
-The benches simulate the drawn cell's extraction less its sixteen dummies per cell, whose four
-terminals are all on AVDD (layout/active_netlist.py). With them, and with the first drawing of the
-latch and driver, the step took 6.2 minutes of CPU a corner and the tone 22.7 minutes at tt
-(`signoff sim`, 2026-12-21).
+| bench | runs in a whole sign-off | CPU of one run alone | wall time of one run in CI |
+|---|---|---|---|
+| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | WALL_static |
+| convert | 3 | 6.1 minutes (slow_cold) | WALL_convert |
+| tone | 3 | 15.9 minutes (tt) | WALL_tone |
+| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | WALL_supply |
+| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | WALL_agree |
+| step | 3 | 5.4 minutes (tt) | WALL_step |
+| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | WALL_model |
+| loop | 3 | 1.2 minutes (tt) | WALL_loop |
+| startup | 6 | 1.75 minutes a ramp (tt) | WALL_startup |
+| decoder | 1 | 0.2 minutes | WALL_decoder |
+| flow | 1 | 3.4 minutes | WALL_flow |
+| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | FAULTS |
+| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | MSB_CELL |
+
+Every ngspice run of the whole core spends about 50 s expanding the kit's device subcircuits before
+it simulates (a copy of the static deck cut to its first point took 58 s at tt, 49 s of it in
+expansion), so the
+static runs, whose sweep takes about 100 s, pay a third of their time there. The benches simulate
+the drawn cell's extraction less its sixteen dummies per cell, whose four terminals are all on AVDD
+(layout/active_netlist.py).
