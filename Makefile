@@ -83,11 +83,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# datasheet tables and curves from the last whole sign-off in build/signoff; RUN names that run
+# datasheet tables and curves from the last whole sign-off in build/signoff; RUN names that run,
+# and goes to the shell in single quotes, so that a backquote in it stays text
 RUN_FOLDER := $(BUILD)/signoff/bhadac
 
 datasheet: $(VENV)/ready
-	$(PYTHON) doc/datasheet.py doc/datasheet.md --run "$(RUN)" --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
+	$(PYTHON) doc/datasheet.py doc/datasheet.md --run '$(RUN)' --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
 		--signoff $(BUILD)/signoff/msb_cell signoff/msb_cell.limits.toml
 	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/tone.txt doc/spectrum_tt.png
 	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws, " \

@@ -26,7 +26,7 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit COMMIT, which runs
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 66aabfc, which runs
 `signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
 of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
 in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
@@ -51,7 +51,7 @@ corner and the figures that no row judges.
 | startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | transistors, extracted msb_cell in the core | met |
 | model_sfdr_47, model, 100 draws | >= 48 dBc | 60.69 | 59.64 | 62.04 | model | met |
 | model_sfdr_47_stretch | >= 55 dBc, printed only | 60.69 | 59.64 | 62.04 | model | met |
-| agreement, agree | <= 3 dB | AGREE | | | model and extracted msb_cell in the core | met |
+| agreement, agree | <= 3 dB | 0.22 | | | model and extracted msb_cell in the core | met |
 | decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
 | decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
 | decoder_routed, flow | 0 violations | 0 | | | routed decoder, OpenROAD | met |
@@ -96,10 +96,10 @@ Four planted faults are caught on every run, each a patch that signoff applies t
 
 | fault | slip | caught by, in the same run |
 |---|---|---|
-| tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, RSET_FIGURE |
-| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, LSB_FIGURE |
+| tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, 2.250 mA at tt |
+| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.14 to 43.95 dBc at the three corners |
 | tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn cell |
-| tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, DECODER_FIGURE |
+| tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, 12,294 failed checks |
 
 What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
 crossings and the drawn cell miss, which no row of the specification reads, and one item on the
@@ -224,13 +224,13 @@ doc/corners.rst. The decoder's clocking, constraints and flow results are in doc
 
 ## Cost
 
-The whole CI run of commit COMMIT took CITIME on eight cores, on 2026-12-21, with an empty HOME.
-signoff starts the benches of the rows in the order of the rows, each run on its own core: the 31
-static runs first, then the conversion, tone and supply runs, and the agreement bench near the end,
-after the model. An earlier CI run of commit cc855a9, with the agreement bench's transistor tone as
-one run, passed with the same verdicts and took 55.7 minutes (3,344 s), because that run of 16.5
-minutes started 33 minutes in; the bench now plays its tone in four quarters side by side
-(doc/model.rst). The planted faults run after every bench.
+The whole CI run of commit 66aabfc took 43.0 minutes (2,578 s) on eight cores, on 2026-12-21, with
+an empty HOME. In both CI runs signoff started the benches in the order of the specification's rows,
+each run on its own core: the 31 static runs first, then the conversion, tone and supply runs, and
+the agreement bench near the end, after the model. An earlier CI run of commit cc855a9, with the
+agreement bench's transistor tone as one run, passed with the same verdicts and took 55.7 minutes
+(3,344 s), because that run of 16.5 minutes started 33 minutes in; the bench now plays its tone in
+four quarters side by side (doc/model.rst). The planted faults run after every bench.
 
 The CPU time of one run alone is that of `signoff sim signoff/bhadac.toml BENCH --corner CORNER`
 under /usr/bin/time on 2026-12-21, with the other runs of the day sharing the machine; the wall time
@@ -238,19 +238,19 @@ in CI is from the run folders' files, while eight sign-off runs shared the eight
 
 | bench | runs in a whole sign-off | CPU of one run alone | wall time of one run in CI |
 |---|---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | WALL_static |
-| convert | 3 | 6.1 minutes (slow_cold) | WALL_convert |
-| tone | 3 | 15.9 minutes (tt) | WALL_tone |
-| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | WALL_supply |
-| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | WALL_agree |
-| step | 3 | 5.4 minutes (tt) | WALL_step |
-| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | WALL_model |
-| loop | 3 | 1.2 minutes (tt) | WALL_loop |
-| startup | 6 | 1.75 minutes a ramp (tt) | WALL_startup |
-| decoder | 1 | 0.2 minutes | WALL_decoder |
-| flow | 1 | 3.4 minutes | WALL_flow |
-| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | FAULTS |
-| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | MSB_CELL |
+| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | 1.9 to 2.9 minutes |
+| convert | 3 | 6.1 minutes (slow_cold) | 5.7 to 6.4 minutes |
+| tone | 3 | 15.9 minutes (tt) | 19.5 to 19.9 minutes |
+| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | 19.5 to 20.1 minutes |
+| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | 6.3 minutes |
+| step | 3 | 5.4 minutes (tt) | 6.4 to 6.6 minutes |
+| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | 3.2 to 3.4 minutes |
+| loop | 3 | 1.2 minutes (tt) | 1.4 to 1.6 minutes |
+| startup | 6 | 1.75 minutes a ramp (tt) | 1.5 to 2.6 minutes |
+| decoder | 1 | 0.2 minutes | 0.3 minutes |
+| flow | 1 | 3.4 minutes | 3.2 minutes (the flow itself 189 s) |
+| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 4.8 minutes for all, side by side |
+| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | 0.5 minutes |
 
 Every ngspice run of the whole core spends about 50 s expanding the kit's device subcircuits before
 it simulates (a copy of the static deck cut to its first point took 58 s at tt, 49 s of it in
