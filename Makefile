@@ -91,7 +91,7 @@ datasheet: $(VENV)/ready
 	$(PYTHON) doc/datasheet.py doc/datasheet.md --run '$(RUN)' --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
 		--signoff $(BUILD)/signoff/msb_cell signoff/msb_cell.limits.toml
 	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/tone.txt doc/spectrum_tt.png
-	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws, " \
+	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws: " \
 		$(RUN_FOLDER)/spec/model/tt/worst_samples.txt doc/spectrum_model_tt.png
 	$(PYTHON) doc/plot_linearity.py $(RUN_FOLDER) doc/linearity.png
 	$(PYTHON) doc/plot_step.py $(RUN_FOLDER)/spec/step/tt/step.txt doc/step_tt.png

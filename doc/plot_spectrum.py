@@ -49,7 +49,7 @@ def main():
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBFS")
     tone = cycles / (length * codes.PERIOD) / 1e6
-    axes.set_title(f"{arguments.title}{tone:.2f} MHz tone, {length} samples at 200 MS/s, SFDR {sfdr:.1f} dBc",
+    axes.set_title(f"{arguments.title}{tone:.2f} MHz, {length} samples at 200 MS/s, SFDR {sfdr:.1f} dBc",
                    fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -26,7 +26,7 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 66aabfc, which runs
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 191fb1e, which runs
 `signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
 of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
 in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
@@ -141,6 +141,7 @@ to 7. With hs mode the kit's model parameters took 150 to 200 s to expand for th
 of the static sweep fell into gmin stepping; XSPICE devices cut trtol to 1 for the whole circuit. The
 tone at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and 61.10 dBc and
 5.744 mW without (18 minutes); the static sweep at tt gave the same DNL, INL and full scale both ways.
+The tone, supply and agreement decks limit the time step to 80 ps (doc/failures.rst).
 
 ## Ports
 
@@ -220,12 +221,15 @@ Conversion samples each period 0.5 ns before the next update.
 Each design failure met on the way is in doc/failures.rst with its cause and fix, and the findings of
 the plan's review, with the tests and runs that cover them, are in doc/design_review.rst. The runs of
 each block's shortest bench at the crossings of the corners (`make -j3 crossings`) are in
-doc/corners.rst. The decoder's clocking, constraints and flow results are in doc/decoder_timing.rst.
+doc/corners.rst. The decoder's clocking, constraints and flow results are in doc/decoder_timing.rst,
+and the real-number model, its parameters and its results in doc/model.rst. doc/datasheet.md is the
+reference manual for users of the IP.
 
 ## Cost
 
-The whole CI run of commit 66aabfc took 43.0 minutes (2,578 s) on eight cores, on 2026-12-21, with
-an empty HOME. In both CI runs signoff started the benches in the order of the specification's rows,
+The whole CI run of commit 191fb1e took 41.7 minutes (2,500 s) on eight cores, on 2026-12-21, with
+an empty HOME, and the run before it, of commit 66aabfc, whose figures were the same, 43.0 minutes
+(2,578 s). In every CI run signoff started the benches in the order of the specification's rows,
 each run on its own core: the 31 static runs first, then the conversion, tone and supply runs, and
 the agreement bench near the end, after the model. An earlier CI run of commit cc855a9, with the
 agreement bench's transistor tone as one run, passed with the same verdicts and took 55.7 minutes
@@ -234,22 +238,23 @@ four quarters side by side (doc/model.rst). The planted faults run after every b
 
 The CPU time of one run alone is that of `signoff sim signoff/bhadac.toml BENCH --corner CORNER`
 under /usr/bin/time on 2026-12-21, with the other runs of the day sharing the machine; the wall time
-in CI is from the run folders' files, while eight sign-off runs shared the eight cores.
+in CI is from the run folders' files in the run of commit 191fb1e, while eight sign-off runs shared
+the eight cores.
 
 | bench | runs in a whole sign-off | CPU of one run alone | wall time of one run in CI |
 |---|---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | 1.9 to 2.9 minutes |
-| convert | 3 | 6.1 minutes (slow_cold) | 5.7 to 6.4 minutes |
-| tone | 3 | 15.9 minutes (tt) | 19.5 to 19.9 minutes |
-| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | 19.5 to 20.1 minutes |
-| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | 6.3 minutes |
-| step | 3 | 5.4 minutes (tt) | 6.4 to 6.6 minutes |
-| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | 3.2 to 3.4 minutes |
-| loop | 3 | 1.2 minutes (tt) | 1.4 to 1.6 minutes |
-| startup | 6 | 1.75 minutes a ramp (tt) | 1.5 to 2.6 minutes |
-| decoder | 1 | 0.2 minutes | 0.3 minutes |
-| flow | 1 | 3.4 minutes | 3.2 minutes (the flow itself 189 s) |
-| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 4.8 minutes for all, side by side |
+| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | 1.7 to 3.1 minutes |
+| convert | 3 | 6.1 minutes (slow_cold) | 5.9 to 6.9 minutes |
+| tone | 3 | 15.9 minutes (tt) | 18.4 to 19.7 minutes |
+| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | 19.4 to 20.2 minutes |
+| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | 7.2 minutes |
+| step | 3 | 5.4 minutes (tt) | 5.3 to 6.4 minutes |
+| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | 3.9 to 4.2 minutes |
+| loop | 3 | 1.2 minutes (tt) | 1.4 to 1.7 minutes |
+| startup | 6 | 1.75 minutes a ramp (tt) | 1.7 to 3.3 minutes |
+| decoder | 1 | 0.2 minutes | 0.2 minutes |
+| flow | 1 | 3.4 minutes | 4.3 minutes (the flow itself 256 s) |
+| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 3.4 minutes for all, side by side |
 | signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | 0.5 minutes |
 
 Every ngspice run of the whole core spends about 50 s expanding the kit's device subcircuits before
