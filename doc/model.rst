@@ -51,7 +51,9 @@ transistor figure of the whole circuit.
        drains at the LSB cell's unit drain voltage
      - standard deviation over the mean
    * - spread of the latch and driver delay
-     - 30 lsb_cells with the kit's mismatch, clocked and toggled together
+     - 30 lsb_cells with the kit's mismatch, clocked and toggled together through 10 and 20 ohm,
+       their outputs held at 0.1 V by sources rather than by the loads, which would move them by
+       24 mV
      - standard deviation of the delay from the falling CK edge to the outp switch gate crossing
        halfway between VLOW and VOFF, for each direction
 
