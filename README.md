@@ -234,7 +234,10 @@ each run on its own core: the 31 static runs first, then the conversion, tone an
 the agreement bench near the end, after the model. An earlier CI run of commit cc855a9, with the
 agreement bench's transistor tone as one run, passed with the same verdicts and took 55.7 minutes
 (3,344 s), because that run of 16.5 minutes started 33 minutes in; the bench now plays its tone in
-four quarters side by side (doc/model.rst). The planted faults run after every bench.
+four quarters side by side (doc/model.rst). The planted faults run after every bench. A
+last CI run, of commit f75a3ed, which adds tests and documents only, passed with the same verdicts
+in 46.7 minutes (2,801 s), over the 45 minutes that CI is held to, so the time of a whole run varies
+by about 5 minutes between runs and sits at that limit.
 
 The CPU time of one run alone is that of `signoff sim signoff/bhadac.toml BENCH --corner CORNER`
 under /usr/bin/time on 2026-12-21, with the other runs of the day sharing the machine; the wall time
