@@ -5,6 +5,8 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -27,6 +29,8 @@ STEPS = 8
 KIT_MISMATCH_SEED = 7
 MODEL_DRAW_SEED = 47021
 DRAWS = 100
+# the draws go four at a time, each worker in a folder of its own, in the order of the seed's stream
+WORKERS = 4
 UNIT_SAMPLES = 256
 # the delay run's operating point grows with the square of its cells: 50 cells took 80 s, 100
 # took 270 s, so the delay spread comes from 30 cells
@@ -38,14 +42,14 @@ TONE_CYCLES = 963
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "bhadac_model.sv", ROOT / "rtl" / "dac_decoder.sv"]
 
 
-def mismatch_header(header, folder):
+def mismatch_header(header, folder, seed=KIT_MISMATCH_SEED, name="header_mismatch.spice"):
     """The corner's header with the kit's mismatch turned on and a fixed seed."""
     text = pathlib.Path(header).read_text()
     text, switched = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
-    text, seeded = re.subn(r"(?im)^(\.option.*\bseed\s*=\s*)\d+", rf"\g<1>{KIT_MISMATCH_SEED}", text)
+    text, seeded = re.subn(r"(?im)^(\.option.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
     if switched != 1 or seeded != 1:
         raise MeasurementError(f"{header}: no MC_MM_SWITCH=0 line or no seed option to set")
-    path = folder / "header_mismatch.spice"
+    path = folder / name
     path.write_text(text)
     return path
 
@@ -220,15 +224,40 @@ def main():
     print(f"sfdr_nominal_dbc = {sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES):.2f}")
 
     rng = np.random.default_rng(MODEL_DRAW_SEED)
-    figures = []
-    for index in range(DRAWS):
-        currents, skews = extraction.draw(rng, unit_current, unit_spread, delay_spread)
-        time, output = run_model(program, folder / "draw", parameters, sequence, currents=currents, skews=skews)
-        figures.append(sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES))
-        if figures[-1] == min(figures):
-            shutil.copy(folder / "draw" / "model_parameters.txt", folder / "worst_parameters.txt")
-            shutil.copy(folder / "draw" / "samples.txt", folder / "worst_samples.txt")
-    (folder / "draw" / "samples.txt").unlink()
+    draws = [extraction.draw(rng, unit_current, unit_spread, delay_spread) for _ in range(DRAWS)]
+    figures = [None] * DRAWS
+    worst = [None]
+    lock = threading.Lock()
+    failed = threading.Event()
+
+    def one(worker):
+        try:
+            draws_of(worker)
+        except BaseException:
+            failed.set()
+            raise
+
+    def draws_of(worker):
+        place = folder / f"draw{worker}"
+        for index in range(worker, DRAWS, WORKERS):
+            if failed.is_set():
+                return
+            currents, skews = draws[index]
+            time, output = run_model(program, place, parameters, sequence, currents=currents, skews=skews)
+            figure = sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES)
+            with lock:
+                figures[index] = figure
+                if worst[0] is None or (figure, index) < worst[0]:
+                    worst[0] = (figure, index)
+                    shutil.copy(place / "model_parameters.txt", folder / "worst_parameters.txt")
+                    shutil.copy(place / "samples.txt", folder / "worst_samples.txt")
+            (place / "samples.txt").unlink()
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for done in [pool.submit(one, worker) for worker in range(WORKERS)]:
+            done.result()
+    if any(figure is None for figure in figures):
+        raise MeasurementError("a model draw did not finish")
     print(f"draws = {len(figures)}")
     print(f"sfdr_median_dbc = {np.median(figures):.2f}")
     print(f"sfdr_dbc = {min(figures):.2f}")

@@ -1,24 +1,95 @@
-"""Copies the extracted msb_cell without its dummies, the devices whose four terminals are one net.
+"""Copies the extracted msb_cell without its dummies, with each set of parallel devices as one.
 
-Such a device carries no charge, and LVS drops it too, but ngspice still evaluates it: the sixteen
-dummies of each drawn cell were a third of the whole core's devices.
+A dummy is a device whose four terminals are one net. It carries no charge, and LVS drops it too,
+but ngspice still evaluates it: the sixteen dummies of each drawn cell were a third of the whole
+core's devices.
+
+Parallel devices (one model and size, one gate and body, drain and source on the same two nets,
+either way round), such as the eight unit sources of the cell, become one instance with the
+multiplier m equal to their count. The instance's drain and source areas and perimeters are the
+group's averages taken net by net, so that its junctions sum to the group's. The kit's mismatch
+term of a device is its threshold draw divided by sqrt(l w mult), so the instance also gets
+mult equal to the count: one draw for the group with the spread of the sum of that many draws.
+ngspice expands every kit device into its own copy of the models, in a time that grows with the
+square of the instances (rusage on 2026-12-21: 18.6 s for 800 devices, 80 s for the 1,663 of the
+tone deck).
 """
 
 import argparse
 import pathlib
+import re
 import sys
+
+AREAS = ("ad", "pd", "as", "ps")
+
+
+def is_device(fields):
+    return bool(fields) and fields[0][0] in "Xx" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__")
+
+
+def parameters(fields):
+    values = {}
+    for field in fields[6:]:
+        match = re.fullmatch(r"([A-Za-z_]\w*)=(\S+)", field)
+        if not match:
+            raise ValueError(f"unparsed device field {field!r} in: {' '.join(fields)}")
+        values[match[1].lower()] = match[2]
+    return values
+
+
+def parallel(devices):
+    """Groups of device lines by model, size, gate, body and drain and source nets."""
+    groups = {}
+    for fields in devices:
+        drain, gate, source, body, model = fields[1:6]
+        values = parameters(fields)
+        if "m" in values or "mult" in values:
+            raise ValueError(f"device already multiplied: {' '.join(fields)}")
+        sizes = tuple(sorted((name, value) for name, value in values.items() if name not in AREAS))
+        key = (model, gate, body, tuple(sorted((drain, source))), sizes)
+        groups.setdefault(key, []).append(fields)
+    return list(groups.values())
+
+
+def merged(group):
+    if len(group) == 1:
+        return " ".join(group[0])
+    first = group[0]
+    low, high = sorted((first[1], first[3]))
+    areas = {low: [0.0, 0.0], high: [0.0, 0.0]}
+    for fields in group:
+        values = parameters(fields)
+        for node, (area, perimeter) in ((fields[1], ("ad", "pd")), (fields[3], ("as", "ps"))):
+            areas[node][0] += float(values.get(area, 0)) / len(group)
+            areas[node][1] += float(values.get(perimeter, 0)) / len(group)
+    if low == high:
+        raise ValueError(f"parallel devices with drain on source: {' '.join(first)}")
+    values = parameters(first)
+    values.update(ad=f"{areas[low][0]:.6g}", pd=f"{areas[low][1]:.6g}",
+                  **{"as": f"{areas[high][0]:.6g}", "ps": f"{areas[high][1]:.6g}"})
+    values.update(m=str(len(group)), mult=str(len(group)))
+    return " ".join([first[0], low, first[2], high, first[4], first[5]]
+                    + [f"{name}={value}" for name, value in values.items()])
 
 
 def active(lines):
-    kept, dropped = [], 0
+    kept, devices, dropped = [], [], 0
     for line in lines:
         fields = line.split()
-        if fields and fields[0][0] in "Xx" and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__") \
-                and len(set(fields[1:5])) == 1:
+        if line.startswith("+"):
+            raise ValueError(f"continued line: {line}")
+        if is_device(fields) and len(set(fields[1:5])) == 1:
             dropped += 1
-            continue
-        kept.append(line)
-    return kept, dropped
+        elif is_device(fields):
+            if not devices:
+                kept.append(None)
+            devices.append(fields)
+        else:
+            kept.append(line)
+    groups = parallel(devices)
+    place = kept.index(None) if None in kept else len(kept)
+    kept[place:place + 1] = [merged(group) for group in groups]
+    return kept, dropped, len(devices) - len(groups)
 
 
 def main():
@@ -30,10 +101,14 @@ def main():
     lines = arguments.extracted.read_text().splitlines()
     if not any(line.lower().startswith(".subckt msb_cell") for line in lines):
         sys.exit(f"{arguments.extracted}: no subcircuit msb_cell")
-    kept, dropped = active(lines)
+    try:
+        kept, dropped, folded = active(lines)
+    except ValueError as error:
+        sys.exit(f"{arguments.extracted}: {error}")
     if dropped == 0:
         sys.exit(f"{arguments.extracted}: no dummy found, the layout has changed")
-    header = f"* generated by layout/active_netlist.py from {arguments.extracted}, {dropped} dummies left out\n"
+    header = (f"* generated by layout/active_netlist.py from {arguments.extracted}, {dropped} dummies left out, "
+              f"{folded} parallel devices merged into multiplied instances\n")
     arguments.output.write_text(header + "\n".join(kept) + "\n")
 
 
