@@ -221,3 +221,16 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - With a 40 ps limit on the time step, the 700 ns tone took 20,643 time points.
      - An 80 ps limit took 14,300 and 15.9 minutes of CPU at tt, reading 60.89 dBc and 5.958 mW
        against 60.70 dBc and 5.957 mW (tone at tt, 2026-12-21).
+   * - CI
+     - Whole CI runs took 41.7 to 48.0 minutes against 45. Every ngspice run of the core spent
+       about 105 s (tone) or 75 s (static) expanding and parsing the kit's devices, in a time that
+       grows with the square of their number, and the planted faults waited 5.2 minutes on the
+       model's 100 draws run one after another.
+     - The drawn cell's eight parallel unit sources are one instance of m = 8 and mult = 8 in the
+       benches (the same current and spread, make unit_merge), and the model's draws run four at a
+       time.
+   * - step bench
+     - With ngspice's device bypass, which cut the tone's CPU time by 13 %, the step's output
+       carried about 0.1 LSB of noise, and the spikes at CK rising after the 7 to 8 step rose past
+       0.5 LSB: settle read 22.84 ns at tt against 0.883 ns without bypass (2026-12-21).
+     - Bypass stays off.
