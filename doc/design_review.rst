@@ -137,9 +137,12 @@ simulations of the first design.
      - minor
      - The static sweep turns one MSB cell on a step within each LSB count, the supply bench runs
        its quiet and noisy tone side by side, the benches simulate the drawn cell's extraction
-       less its shorted dummies, and the design-time benches that no row reads (margins,
+       less its shorted dummies and with its eight unit sources as one instance of m = 8, the
+       model's draws run four at a time, and the design-time benches that no row reads (margins,
        dvdd_step, glitch) run from bench/design.toml by make targets, outside every sign-off.
-       The CI run of 2026-12-21 took 40.2 minutes with the extracted cell.
+       Whole CI runs with the extracted cell took 41.7 to 48.0 minutes before the unit sources
+       were merged and the draws shared out, and 38.6 minutes after (commit dfe1506,
+       2026-12-21).
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as

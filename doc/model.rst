@@ -87,8 +87,9 @@ up to 4.7 LSB and by 0.015 to 0.034 LSB on average, as the time steps of the run
 Results
 -------
 
-From the CI run of 2026-12-21 on a clean clone of commit 191fb1e (``signoff run
-signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner. Currents are per cell at 0 V,
+From the CI run of 2026-12-21 on a clean clone of commit dfe1506 (``signoff run
+signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner; the run of commit 191fb1e,
+before the unit sources of the drawn cell were merged in the benches, printed the same figures. Currents are per cell at 0 V,
 conductances per cell, delays from the falling CK edge at the cell to the differential output
 current crossing halfway, averaged over both directions, and the SFDR figures are of the 47.02 MHz
 tone.

@@ -26,7 +26,7 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 191fb1e, which runs
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit dfe1506, which runs
 `signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
 of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
 in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
@@ -39,8 +39,8 @@ corner and the figures that no row judges.
 
 | row, bench | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.130 | 0.147 | 0.140 | transistors, extracted msb_cell in the core | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.308 | 0.363 | 0.260 | transistors, extracted msb_cell in the core | met |
+| dnl, static, 10 samples | < 0.5 LSB | 0.131 | 0.145 | 0.130 | transistors, extracted msb_cell in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.298 | 0.365 | 0.232 | transistors, extracted msb_cell in the core | met |
 | full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell in the core | met |
 | conversion, convert | <= 1 LSB | 0.275 | 0.252 | 0.298 | transistors, extracted msb_cell in the core | met |
 | sfdr_23, tone | >= 45 dBc | 60.67 | 60.93 | 60.97 | extracted msb_cell in the core | met |
@@ -118,8 +118,8 @@ Both make the Python venv under build/ from requirements.txt first, draw the msb
 build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
 Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
 `make layout` and `make layout_png` (the drawn cell and its picture, which needs a Python with the
-klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch` and `make clock_delay`
-(design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
+klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`
+and `make unit_merge` (design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
 `make datasheet RUN="..."`, which fills the tables and curves of doc/datasheet.md from the last whole
 sign-off in build/signoff and names that run.
 
@@ -227,42 +227,53 @@ reference manual for users of the IP.
 
 ## Cost
 
-The whole CI run of commit 191fb1e took 41.7 minutes (2,500 s) on eight cores, on 2026-12-21, with
-an empty HOME, and the run before it, of commit 66aabfc, whose figures were the same, 43.0 minutes
-(2,578 s). In every CI run signoff started the benches in the order of the specification's rows,
-each run on its own core: the 31 static runs first, then the conversion, tone and supply runs, and
-the agreement bench near the end, after the model. An earlier CI run of commit cc855a9, with the
-agreement bench's transistor tone as one run, passed with the same verdicts and took 55.7 minutes
-(3,344 s), because that run of 16.5 minutes started 33 minutes in; the bench now plays its tone in
-four quarters side by side (doc/model.rst). The planted faults run after every bench. A
-last CI run, of commit f75a3ed, which adds tests and documents only, passed with the same verdicts
-in 46.7 minutes (2,801 s), over the 45 minutes that CI is held to, so the time of a whole run varies
-by about 5 minutes between runs and sits at that limit.
+The whole CI run of commit dfe1506 took 38.6 minutes (2,314 s) on eight cores, on 2026-12-21, with
+an empty HOME: 34.4 minutes for the benches of signoff/bhadac.toml, 3.0 minutes for its planted
+faults, and half a minute for signoff/msb_cell.toml. Before the benches took the drawn cell's unit
+sources as one instance and the model's draws ran four at a time, whole runs with the same verdicts
+took 41.7 minutes (commit 191fb1e), 43.0 (66aabfc), 46.7 (f75a3ed) and 48.0 (750ec2a). In every CI
+run signoff started the benches in the order of the specification's rows, each on its own core:
+the 31 static runs first, then the conversion, tone and supply runs, and the agreement bench near the
+end, after the model; the planted faults run after every bench. An earlier run of commit cc855a9,
+with the agreement bench's transistor tone as one run, took 55.7 minutes, because that run of 16.5
+minutes started 33 minutes in; the bench now plays its tone in four quarters side by side
+(doc/model.rst). In the run of commit dfe1506 the tone and supply runs started about 8 minutes in
+and took 18 to 19 minutes each, against about 15 minutes of CPU, because up to twelve ngspice runs
+shared the eight cores. Runs of the same benches have differed by up to 6.3 minutes (41.7 to 48.0),
+so the 38.6 minutes leave about that much below the 45 that CI is held to, and are still over the 30
+that it aims at.
 
-The CPU time of one run alone is that of `signoff sim signoff/bhadac.toml BENCH --corner CORNER`
-under /usr/bin/time on 2026-12-21, with the other runs of the day sharing the machine; the wall time
-in CI is from the run folders' files in the run of commit 191fb1e, while eight sign-off runs shared
-the eight cores.
+The CPU time of one run is that of `signoff sim signoff/bhadac.toml BENCH --corner tt` under
+/usr/bin/time on 2026-12-21, with other runs of the day sharing the machine, except static, whose
+figure is rusage in a copy of its nominal deck run alone; the wall time in CI is from the run
+folders' files in the run of commit dfe1506.
 
-| bench | runs in a whole sign-off | CPU of one run alone | wall time of one run in CI |
+| bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run in CI |
 |---|---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 2.7 minutes (tt, 11 runs in 30.0 minutes) | 1.7 to 3.1 minutes |
-| convert | 3 | 6.1 minutes (slow_cold) | 5.9 to 6.9 minutes |
-| tone | 3 | 15.9 minutes (tt) | 18.4 to 19.7 minutes |
-| supply | 3, each two ngspice runs side by side | 32.1 minutes for both runs (slow_cold) | 19.4 to 20.2 minutes |
-| agree | 1, four ngspice runs side by side and the model | 23.6 minutes for all (tt), 6.2 minutes of wall time | 7.2 minutes |
-| step | 3 | 5.4 minutes (tt) | 5.3 to 6.4 minutes |
-| model | 3, block runs side by side, then 100 model runs | 3.0 minutes (tt) | 3.9 to 4.2 minutes |
-| loop | 3 | 1.2 minutes (tt) | 1.4 to 1.7 minutes |
-| startup | 6 | 1.75 minutes a ramp (tt) | 1.7 to 3.3 minutes |
+| static | 31 (10 samples at each corner, and tt alone) | 1.8 minutes, 0.8 of them before the sweep | 1.7 to 2.5 minutes |
+| convert | 3 | 5.2 minutes | 5.4 to 6.4 minutes |
+| tone | 3 | 14.8 minutes | 18.0 to 18.8 minutes |
+| supply | 3, each two ngspice runs side by side | 29.5 minutes for both runs (15.1 of wall time) | 18.7 to 19.4 minutes |
+| agree | 1, four ngspice runs side by side, the model's block runs and the model | 20.0 minutes for all (5.2 of wall time) | 6.9 minutes |
+| step | 3 | 3.9 minutes | 5.7 to 5.8 minutes |
+| model | 3, block runs side by side, then 100 model runs four at a time | 3.4 minutes (1.6 of wall time) | 2.7 minutes |
+| loop | 3 | 0.8 minutes | 1.1 to 1.2 minutes |
+| startup | 6 | 1.4 minutes a ramp | 1.3 to 3.1 minutes |
 | decoder | 1 | 0.2 minutes | 0.2 minutes |
-| flow | 1 | 3.4 minutes | 4.3 minutes (the flow itself 256 s) |
-| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 3.4 minutes for all, side by side |
+| flow | 1 | 3.5 minutes (208 s in the flow itself, from the CI run) | 4.5 minutes |
+| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 3.0 minutes for all, side by side |
 | signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | 0.5 minutes |
 
-Every ngspice run of the whole core spends about 50 s expanding the kit's device subcircuits before
-it simulates (a copy of the static deck cut to its first point took 58 s at tt, 49 s of it in
-expansion), so the
-static runs, whose sweep takes about 100 s, pay a third of their time there. The benches simulate
-the drawn cell's extraction less its sixteen dummies per cell, whose four terminals are all on AVDD
-(layout/active_netlist.py).
+ngspice expands each kit device into its own copy of the kit's models before it simulates, in a time
+that grows with the square of the devices: 18.6 s for 800 transistors alone, and for the 1,663 kit
+transistors of the tone deck 78 s of expansion and 25 s of parsing (rusage, 2026-12-21). The benches
+therefore simulate the drawn cell's extraction less its sixteen dummies per cell, whose four
+terminals are all on AVDD, and with its eight parallel unit sources as one instance of m = 8 and
+mult = 8, as netgen merges them when it compares the cell (layout/active_netlist.py,
+doc/msb_cell_layout.rst). The kit
+divides a device's threshold draw by sqrt(l w mult), so the one instance has the spread of the sum
+of eight draws: `make unit_merge` at tt gave 64.566 uA for both forms of a group without mismatch,
+and a spread of 0.784 % over 400 groups of eight separate units against 0.787 % over 400 single
+instances (four fixed seeds, 2026-12-21). That took the tone deck to 1,446 transistors, 60 s of
+expansion and 19 s of parsing, and its first 150 ns from 253 s to 207 s of CPU; the static run at tt
+took 108 s, 49 s of it before the sweep.
