@@ -228,7 +228,8 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        model's 100 draws run one after another.
      - The drawn cell's eight parallel unit sources are one instance of m = 8 and mult = 8 in the
        benches (the same current and spread, make unit_merge), and the model's draws run four at a
-       time.
+       time. The CI run of commit dfe1506 took 38.6 minutes, with the same figures but for the
+       static samples, whose mismatch draws fall on other instances.
    * - step bench
      - With ngspice's device bypass, which cut the tone's CPU time by 13 %, the step's output
        carried about 0.1 LSB of noise, and the spikes at CK rising after the 7 to 8 step rose past
