@@ -50,6 +50,14 @@ def currents(folder):
              for kind in ("separate", "merged")})
 
 
+def spread_pct(values):
+    """Sample standard deviation over the mean's magnitude, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.isfinite(values).all() or values.mean() == 0:
+        raise MeasurementError(f"no spread of {values.size} values")
+    return values.std(ddof=1) / abs(values.mean()) * 100
+
+
 def main():
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(f"stopped by signal {number}"))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -71,8 +79,8 @@ def main():
     print(f"group_current_ua = {abs(nominal['separate'][0]) * 1e6:.4f}")
     print(f"nominal_difference_ppm = {(nominal['merged'][0] / nominal['separate'][0] - 1) * 1e6:.3f}")
     print(f"groups = {separate.size}")
-    print(f"spread_separate_pct = {separate.std(ddof=1) / abs(separate.mean()) * 100:.4f}")
-    print(f"spread_merged_pct = {merged.std(ddof=1) / abs(merged.mean()) * 100:.4f}")
+    print(f"spread_separate_pct = {spread_pct(separate):.4f}")
+    print(f"spread_merged_pct = {spread_pct(merged):.4f}")
 
 
 if __name__ == "__main__":
