@@ -11,7 +11,7 @@ group's averages taken net by net, so that its junctions sum to the group's. The
 term of a device is its threshold draw divided by sqrt(l w mult), so the instance also gets
 mult equal to the count: one draw for the group with the spread of the sum of that many draws.
 ngspice expands every kit device into its own copy of the models, in a time that grows with the
-square of the instances (rusage on 2026-12-21: 18.6 s for 800 devices, 80 s for the 1,663 of the
+square of the instances (rusage on 2026-12-21: 18.6 s for 800 devices, 78 s for the 1,663 of the
 tone deck).
 """
 
