@@ -196,6 +196,38 @@ def print_parameters(parameters):
     print(f"edge_steps = {parameters['edge_steps']}")
 
 
+def parallel_draws(count, workers, run, keep):
+    """Figures of draws 0 to count - 1 in their order, and the index of the lowest, the first of
+    equals. Worker k runs draws k, k + workers, ...; run(index, worker) returns a draw's figure, and
+    keep(index, worker) is called at once for each new lowest, while the worker's folder holds it."""
+    figures = [None] * count
+    worst = [None]
+    lock = threading.Lock()
+    failed = threading.Event()
+
+    def work(worker):
+        try:
+            for index in range(worker, count, workers):
+                if failed.is_set():
+                    return
+                figure = run(index, worker)
+                with lock:
+                    figures[index] = figure
+                    if worst[0] is None or (figure, index) < worst[0]:
+                        worst[0] = (figure, index)
+                        keep(index, worker)
+        except BaseException:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(workers) as pool:
+        for done in [pool.submit(work, worker) for worker in range(workers)]:
+            done.result()
+    if any(figure is None or not np.isfinite(figure) for figure in figures):
+        raise MeasurementError("a model draw gave no figure")
+    return figures, worst[0][1]
+
+
 def main():
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(f"stopped by signal {number}"))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -225,39 +257,20 @@ def main():
 
     rng = np.random.default_rng(MODEL_DRAW_SEED)
     draws = [extraction.draw(rng, unit_current, unit_spread, delay_spread) for _ in range(DRAWS)]
-    figures = [None] * DRAWS
-    worst = [None]
-    lock = threading.Lock()
-    failed = threading.Event()
 
-    def one(worker):
-        try:
-            draws_of(worker)
-        except BaseException:
-            failed.set()
-            raise
+    def run(index, worker):
+        currents, skews = draws[index]
+        time, output = run_model(program, folder / f"draw{worker}", parameters, sequence,
+                                 currents=currents, skews=skews)
+        return sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES)
 
-    def draws_of(worker):
-        place = folder / f"draw{worker}"
-        for index in range(worker, DRAWS, WORKERS):
-            if failed.is_set():
-                return
-            currents, skews = draws[index]
-            time, output = run_model(program, place, parameters, sequence, currents=currents, skews=skews)
-            figure = sfdr_dbc(time, output, start, codes.PERIOD, TONE_SAMPLES, TONE_CYCLES)
-            with lock:
-                figures[index] = figure
-                if worst[0] is None or (figure, index) < worst[0]:
-                    worst[0] = (figure, index)
-                    shutil.copy(place / "model_parameters.txt", folder / "worst_parameters.txt")
-                    shutil.copy(place / "samples.txt", folder / "worst_samples.txt")
-            (place / "samples.txt").unlink()
+    def keep(index, worker):
+        shutil.copy(folder / f"draw{worker}" / "model_parameters.txt", folder / "worst_parameters.txt")
+        shutil.copy(folder / f"draw{worker}" / "samples.txt", folder / "worst_samples.txt")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for done in [pool.submit(one, worker) for worker in range(WORKERS)]:
-            done.result()
-    if any(figure is None for figure in figures):
-        raise MeasurementError("a model draw did not finish")
+    figures, _ = parallel_draws(DRAWS, WORKERS, run, keep)
+    for worker in range(WORKERS):
+        (folder / f"draw{worker}" / "samples.txt").unlink(missing_ok=True)
     print(f"draws = {len(figures)}")
     print(f"sfdr_median_dbc = {np.median(figures):.2f}")
     print(f"sfdr_dbc = {min(figures):.2f}")

@@ -20,8 +20,10 @@ from dacmeas.io import read_table
 
 GROUPS = 100
 SEEDS = {"seed_a": 11, "seed_b": 12, "seed_c": 13, "seed_d": 14}
+# the unit source of msb_cell as drawn (spice/msb_cell.sp, the extraction's X13)
 UNIT = "sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58"
-DRAIN_V = 1.2
+# drains 0.4 V below AVDD, where the model bench's dc run finds the cell's unit drain (1.34 to 1.45 V)
+DRAIN_BELOW_AVDD = 0.4
 
 
 def deck():
@@ -30,7 +32,8 @@ def deck():
              "vref_source vref_source 0 {vref}",
              "rvref vref_source vref 1k",
              "xbias avdd 0 vref vbp vbc vlow voff dac_bias",
-             f"vdrain drain 0 {DRAIN_V}"]
+             f"vdrain drain 0 {{vdd - {DRAIN_BELOW_AVDD}}}",
+             "vstep step 0 0"]
     for group in range(GROUPS):
         lines += [f"xunit{group}_{unit} separate{group} vbp avdd avdd {UNIT}" for unit in range(8)]
         lines += [f"vseparate{group} separate{group} drain 0",
@@ -38,7 +41,7 @@ def deck():
                   f"vmerged{group} merged{group} drain 0"]
     currents = " ".join(f"i(v{kind}{group})" for group in range(GROUPS) for kind in ("separate", "merged"))
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vdrain {DRAIN_V} {DRAIN_V + 0.002} 0.001",
+              "dc vstep 0 0.001 0.001",
               f"wrdata currents.txt {currents}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

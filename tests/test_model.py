@@ -8,6 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
+import model
 from dacmeas import MeasurementError
 from dacmeas import parameters as extraction
 
@@ -202,3 +203,30 @@ def test_model_stops_on_a_short_parameter_file(tmp_path):
                     str(ROOT / "model" / "bhadac_model.sv")], check=True)
     run = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode != 0 or "FATAL" in run.stdout + run.stderr
+
+
+def test_parallel_draws_keep_order_and_pick_the_lowest_in_both_orders():
+    for values in ([50.0, 61.0, 62.0, 63.0, 64.0, 65.0, 66.0], [66.0, 65.0, 64.0, 63.0, 62.0, 61.0, 50.0]):
+        kept = []
+        figures, worst = model.parallel_draws(len(values), 3, lambda index, worker: values[index],
+                                              lambda index, worker: kept.append((index, worker)))
+        assert figures == values
+        assert worst == values.index(50.0)
+        assert kept[-1] == (worst, worst % 3)
+
+
+def test_parallel_draws_first_of_equal_lowest_and_failures():
+    values = [60.0, 55.0, 70.0, 55.0]
+    figures, worst = model.parallel_draws(len(values), 2, lambda index, worker: values[index],
+                                          lambda index, worker: None)
+    assert worst == 1
+
+    def broken(index, worker):
+        if index == 2:
+            raise MeasurementError("vvp exited with code 1")
+        return 60.0
+
+    with pytest.raises(MeasurementError):
+        model.parallel_draws(6, 2, broken, lambda index, worker: None)
+    with pytest.raises(MeasurementError):
+        model.parallel_draws(3, 2, lambda index, worker: float("nan"), lambda index, worker: None)

@@ -15,7 +15,7 @@ def write_currents(folder, separate, merged, drop=None):
     names = [f"i(v{kind}{group})" for group in range(unit_merge.GROUPS) for kind in ("separate", "merged")]
     values = [value for pair in zip(separate, merged) for value in pair]
     header = ["v-sweep"] + names
-    rows = [[1.2] + values, [1.201] + values]
+    rows = [[0.0] + values, [0.001] + values]
     if drop is not None:
         rows[1] = rows[1][:-1]
     lines = [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]

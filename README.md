@@ -271,10 +271,11 @@ transistors of the tone deck 78 s of expansion and 25 s of parsing (rusage, 2026
 therefore simulate the drawn cell's extraction less its sixteen dummies per cell, whose four
 terminals are all on AVDD, and with its eight parallel unit sources as one instance of m = 8 and
 mult = 8, as netgen merges them when it compares the cell (layout/active_netlist.py,
-doc/msb_cell_layout.rst). The kit
-divides a device's threshold draw by sqrt(l w mult), so the one instance has the spread of the sum
-of eight draws: `make unit_merge` at tt gave 64.566 uA for both forms of a group without mismatch,
-and a spread of 0.784 % over 400 groups of eight separate units against 0.787 % over 400 single
-instances (four fixed seeds, 2026-12-21). That took the tone deck to 1,446 transistors, 60 s of
-expansion and 19 s of parsing, and its first 150 ns from 253 s to 207 s of CPU; the static run at tt
-took 108 s, 49 s of it before the sweep.
+doc/msb_cell_layout.rst). The kit divides a device's threshold draw by sqrt(l w mult), so the one
+instance has the spread of the sum of eight draws: `make unit_merge`, with the drains 0.4 V below
+AVDD as in the cell, gave the same group current both ways without mismatch (63.865, 58.063 and
+69.953 uA at tt, slow_cold and fast_hot), and a spread of 0.778, 0.901 and 0.656 % over 400 groups
+of eight separate units against 0.781, 0.904 and 0.658 % over 400 single instances (four fixed
+seeds, 2026-12-21). That took the tone deck to 1,446 transistors, 60 s of expansion and 19 s of
+parsing, and its first 150 ns from 253 s to 207 s of CPU; the static run at tt took 108 s, 49 s of
+it before the sweep.
