@@ -141,8 +141,8 @@ simulations of the first design.
        model's draws run four at a time, and the design-time benches that no row reads (margins,
        dvdd_step, glitch) run from bench/design.toml by make targets, outside every sign-off.
        Whole CI runs with the extracted cell took 41.7 to 48.0 minutes before the unit sources
-       were merged and the draws shared out, and 38.6 minutes after (commit dfe1506,
-       2026-12-21).
+       were merged and the draws shared out, and 38.6 and 38.1 minutes after (commits dfe1506
+       and 68780ab, 2026-12-21).
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as

@@ -229,20 +229,21 @@ reference manual for users of the IP.
 
 The whole CI run of commit dfe1506 took 38.6 minutes (2,314 s) on eight cores, on 2026-12-21, with
 an empty HOME: 34.4 minutes for the benches of signoff/bhadac.toml, 3.0 minutes for its planted
-faults, and half a minute for signoff/msb_cell.toml; that of commit 7dee64d, which adds a
-design-time bench's tests, took 38.6 minutes too (2,317 s), with the same figures. Before the
-benches took the drawn cell's unit sources as one instance and the model's draws ran four at a time,
-whole runs with the same verdicts took 41.7 minutes (commit 191fb1e), 43.0 (66aabfc), 46.7 (f75a3ed)
-and 48.0 (750ec2a). In every CI run signoff started the benches in the order of the specification's
-rows, each on its own core: the 31 static runs first, then the conversion, tone and supply runs, and
-the agreement bench near the end, after the model; the planted faults run after every bench. An
-earlier run of commit cc855a9, with the agreement bench's transistor tone as one run, took 55.7
-minutes, because that run of 16.5 minutes started 33 minutes in; the bench now plays its tone in
-four quarters side by side (doc/model.rst). In the run of commit dfe1506 the tone and supply runs
-started about 8 minutes in and took 18 to 19 minutes each, against about 15 minutes of CPU, because
-up to twelve ngspice runs shared the eight cores. Runs of the same benches have differed by up to
-6.3 minutes (41.7 to 48.0), so the 38.6 minutes leave about that much below the 45 that CI is held
-to, and are still over the 30 that it aims at.
+faults, and half a minute for signoff/msb_cell.toml; those of commit 7dee64d, which adds a
+design-time bench's tests, and of commit 68780ab, which puts the model's draws in a tested function
+of their own, took 38.6 minutes (2,317 s) and 38.1 minutes (2,286 s), with the same figures. Before
+the benches took the drawn cell's unit sources as one instance and the model's draws ran four at a
+time, whole runs with the same verdicts took 41.7 minutes (commit 191fb1e), 43.0 (66aabfc), 46.7
+(f75a3ed) and 48.0 (750ec2a). In every CI run signoff started the benches in the order of the
+specification's rows, each on its own core: the 31 static runs first, then the conversion, tone and
+supply runs, and the agreement bench near the end, after the model; the planted faults run after
+every bench. An earlier run of commit cc855a9, with the agreement bench's transistor tone as one
+run, took 55.7 minutes, because that run of 16.5 minutes started 33 minutes in; the bench now plays
+its tone in four quarters side by side (doc/model.rst). In the run of commit dfe1506 the tone and
+supply runs started about 8 minutes in and took 18 to 19 minutes each, against about 15 minutes of
+CPU, because up to twelve ngspice runs shared the eight cores. Runs of the same benches have
+differed by up to 6.3 minutes (41.7 to 48.0), so the 38.6 minutes leave about that much below the 45
+that CI is held to, and are still over the 30 that it aims at.
 
 The CPU time of one run is that of `signoff sim signoff/bhadac.toml BENCH --corner tt` under
 /usr/bin/time on 2026-12-21, with other runs of the day sharing the machine, except static, whose
