@@ -31,7 +31,7 @@ $(BUILD)/bench/tone.vec: bench/codes.py $(VENV)/ready
 # tone at typical, and its spectrum as a png
 tone: build
 	signoff sim $(CONFIG) tone --corner tt
-	$(PYTHON) doc/plot_spectrum.py build/signoff/bhadac.sim.tone/spec/tone/tt/tone.txt doc/spectrum_tt.png
+	$(PYTHON) doc/plot_spectrum.py build/signoff/bhadac.sim.tone/spec/tone/tt/quiet/tone.txt doc/spectrum_tt.png
 
 # the decoder's walk and reset benches in Icarus, outside signoff
 decoder:
@@ -90,7 +90,7 @@ RUN_FOLDER := $(BUILD)/signoff/bhadac
 datasheet: $(VENV)/ready
 	$(PYTHON) doc/datasheet.py doc/datasheet.md --run '$(RUN)' --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
 		--signoff $(BUILD)/signoff/msb_cell signoff/msb_cell.limits.toml
-	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/tone.txt doc/spectrum_tt.png
+	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/quiet/tone.txt doc/spectrum_tt.png
 	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws: " \
 		$(RUN_FOLDER)/spec/model/tt/worst_samples.txt doc/spectrum_model_tt.png
 	$(PYTHON) doc/plot_linearity.py $(RUN_FOLDER) doc/linearity.png

@@ -8,7 +8,7 @@ vdvdd dvdd_source 0 {vddd}
 acodes [code7 code6 code5 code4 code3 code2 code1 code0] step_codes
 
 * only the drawn cell's extraction has the driver's inner nets flat (xdriver_gp_pulse_b), so a
-* run that fell back to the schematic msb_cell stops here with no such vector
+* run on the schematic msb_cell stops here with no such vector
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,9 @@ specification and the locked limits. Each finding below was fixed in the plan, a
 what the circuits implement. No requirement was eased. The last column names the test or run that
 covers the finding, and the design-time runs are recorded under their tables. The rows from "LSB
 cell common-source node" on came later, from a second review of the plan by reading and from
-simulations of the first design.
+simulations of the first design. Rows A1 to A5 come from a review, by reading and hand
+calculation, of the plan for the work after the specification (the drawn array and its cells,
+the clock feedthrough, power-down and the 10-bit extension).
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +154,11 @@ simulations of the first design.
        LVS, its capacitance-only extraction and the cs_excursion row. In signoff/bhadac.toml
        msb_cell has its layout key and its extracted netlist, so every whole-circuit bench runs the
        extracted cell 31 times, and a missing netlist voids every run. That netlist is written
-       from ``signoff extract``, which stops ``make build`` when the layout does not match. The
-       tone and step decks also probe an inner net that only the extraction has, because signoff
-       simulates the schematic, with only a note, where a drawn cell without its own netlist
-       fails LVS.
+       from ``signoff extract``, which stops ``make build`` when the layout does not match, and
+       signoff compares it with the schematic before every run. Without that key, signoff would
+       simulate its own extraction of the layout unchecked (a probe with the switch well on AVDD
+       passed loop_margin, 2026-12-21), so the key stays. The tone and step decks also probe an
+       inner net that only the extraction has.
      - lvs of signoff/msb_cell.toml and its planted fault (switch well on AVDD); sfdr_23 and
        settle rows; tests/test_active_netlist.py
    * - supply spur read from magnitudes
@@ -191,6 +194,47 @@ simulations of the first design.
        at the CLK pin.
      - decoder_setup and decoder_hold rows (flow bench); conversion row, with the window it
        applied printed as code_setup_ns and code_hold_ns
+   * - A1
+     - msb_cell brings OUTP out on metal3 to its left edge and OUTN to its right edge at the same
+       height, so two cells placed edge to edge join one's OUTN to the next one's OUTP, and the
+       array's first LVS finds a short.
+     - serious
+     - Every line that crosses a cell becomes a full-width track at its own height, OUTP and OUTN
+       on two heights with matched neighbours; msb_cell is redrawn so and signed off again before
+       the array, and lsb_cells is drawn so from the start.
+     - not built yet: LVS of a two-cell placement and of the array (signoff/pending,
+       msb_cell_abutment, lsb_cells and cell_array)
+   * - A2
+     - Every rising CK edge stepped the output 0.44 LSB at tt and 0.46 LSB at fast_hot against the
+       settle row's 0.5 LSB band, and CK and CKB trunks beside the output joins would add about
+       6 LSB at every edge.
+     - serious
+     - CK_STEP_FIX
+     - CK_STEP_RUN
+   * - A3
+     - Mirrored pairs carry the same bowl error, and taken nearest first they add up: with a 1 %
+       bowl, 0.29 LSB of INL and HD2 of the 47.02 MHz tone near -58.7 dBc.
+     - serious
+     - Mirrored pairs taken alternately near and far (or a Q^2 random walk), the seven unpaired
+       places paired about the vertical axis and spread through the sequence.
+     - not built yet: the model's gradient run for the chosen, row-by-row and nearest-first
+       orders (signoff/pending, cell_array)
+   * - A4
+     - A clocked 10 us wake-up is 2,000 periods of the whole circuit, 30 to 130 CPU-minutes a
+       corner, longer than a sign-off run may take.
+     - serious
+     - Wake-up measured as start-up is, with the clock stopped; the first code after the clock
+       starts from the woken operating point in a short run; one clocked wake-up at tt as a make
+       target.
+     - not built yet: power-down bench and its make target (signoff/pending, power_down)
+   * - A5
+     - Four times tighter MSB matching for 10 bits needs 16 times the gate area, about 240 pF on
+       VBP; the bias loop's unity gain falls to about 50 kHz and start-up to 24 to 34 us.
+     - serious
+     - The 10-bit plan states the area and budgets the bias loop anew, on transistors before the
+       model is relied on.
+     - not built yet: loop and startup rows of the 10-bit configuration (signoff/pending,
+       ten_bit)
 
 Design-time runs
 ----------------

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dacmeas import MeasurementError
-from dacmeas.spectrum import bins, sfdr_dbc, spur_dbfs
+from dacmeas.spectrum import bins, own_error, sfdr_dbc, spur_dbfs
 
 PERIOD = 5e-9
 N = 128
@@ -193,3 +193,68 @@ def test_joined_record_equals_the_whole():
         joined(parts[:3] + [short], start, period, length)
     with pytest.raises(MeasurementError):
         joined(parts[:3], start, period, length)
+
+
+def stepped(levels, lead=LEAD):
+    """Levels held over each period, repeated through the lead-in, sampled on the record's grid."""
+    sequence = np.concatenate([levels[-lead:], levels, levels[:1]])
+    t = np.arange(sequence.size * 64) * (PERIOD / 64)
+    return t, np.repeat(sequence, 64)
+
+
+def spur_levels(codes, spurs):
+    k = np.arange(N)
+    levels = LSB * codes
+    fundamental = abs(np.fft.rfft(levels)[SIGNAL]) * 2 / N
+    for bin_number, dbc, phase in spurs:
+        levels = levels + fundamental * 10 ** (dbc / 20) * np.cos(2 * np.pi * bin_number * k / N + phase)
+    return levels
+
+
+def with_code_before(codes):
+    return np.concatenate([codes[-1:], codes])
+
+
+def test_own_error_of_the_fit_alone_is_below_the_floor():
+    codes = quantized_tone(0.1)
+    levels = 0.02 + LSB * (0.7 * codes + 0.3 * np.roll(codes, 1))
+    error, _ = own_error(*stepped(levels), LEAD * PERIOD, PERIOD, with_code_before(codes), SIGNAL)
+    assert error < -120
+
+
+@pytest.mark.parametrize("spurs, expected", [
+    ([(45, -70.0, 0.4), (31, -76.0, 1.3)], (45, -70.0)),
+    ([(45, -76.0, 0.4), (31, -70.0, 1.3)], (31, -70.0)),
+])
+def test_own_error_finds_a_known_spur_in_both_orders(spurs, expected):
+    codes = quantized_tone(0.1)
+    levels = spur_levels(codes, spurs)
+    error, error_bin = own_error(*stepped(levels), LEAD * PERIOD, PERIOD, with_code_before(codes), SIGNAL)
+    assert error_bin == expected[0]
+    assert error == pytest.approx(expected[1], abs=0.2)
+
+
+def test_own_error_takes_out_a_delay_but_keeps_a_spur():
+    codes = quantized_tone(0.1)
+    levels = spur_levels(codes, [(45, -70.0, 0.4)])
+    delayed = 0.6 * levels + 0.4 * np.roll(levels, 1)
+    error, error_bin = own_error(*stepped(delayed), LEAD * PERIOD, PERIOD, with_code_before(codes), SIGNAL)
+    assert error_bin == 45
+    # the delay filters the spur as it filters the tone, by a little more at bin 45 than at bin 15
+    filtered = abs(0.6 + 0.4 * np.exp(-2j * np.pi * 45 / N)) / abs(0.6 + 0.4 * np.exp(-2j * np.pi * SIGNAL / N))
+    assert error == pytest.approx(-70.0 + 20 * np.log10(filtered), abs=0.2)
+
+
+def test_own_error_fails_on_bad_codes_or_record():
+    codes = quantized_tone(0.1)
+    t, v = stepped(LSB * codes)
+    with pytest.raises(MeasurementError):
+        own_error(t, v, LEAD * PERIOD, PERIOD, codes, SIGNAL)
+    with pytest.raises(MeasurementError):
+        own_error(t, v, LEAD * PERIOD, PERIOD, with_code_before(np.full(N, 100.0)), SIGNAL)
+    bad = with_code_before(codes)
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        own_error(t, v, LEAD * PERIOD, PERIOD, bad, SIGNAL)
+    with pytest.raises(MeasurementError):
+        own_error(t[: t.size // 2], v[: t.size // 2], LEAD * PERIOD, PERIOD, with_code_before(codes), SIGNAL)

@@ -103,3 +103,32 @@ def joined(parts, start, period, length):
         times.append(t[keep] + index * share)
         values.append(v[keep])
     return np.concatenate(times), np.concatenate(values)
+
+
+def own_error(t, v, t_start, period, codes, signal_bin):
+    """Largest spur of the output's period averages less their least-squares fit on the code and
+    the code before, in dBc, and its bin.
+
+    codes holds the code before the record and then one code for each of its periods. The fit takes
+    out quantization, gain, offset and a fixed delay, so what is left is the circuit's own error.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or not np.isfinite(codes).all():
+        raise MeasurementError("codes must be one finite sequence")
+    n = codes.size - 1
+    _check_signal_bin(n, signal_bin)
+    averages = _record(t, v, t_start, period, n).reshape(n, POINTS_PER_PERIOD).mean(axis=1)
+
+    fit = np.column_stack([np.ones(n), codes[1:], codes[:-1]])
+    if np.linalg.matrix_rank(fit) < 3:
+        raise MeasurementError("the codes cannot separate the code from the code before")
+    coefficients = np.linalg.lstsq(fit, averages, rcond=None)[0]
+    residual = averages - fit @ coefficients
+
+    signal = abs(np.fft.rfft(averages)[signal_bin])
+    if signal == 0:
+        raise MeasurementError("no signal in the record")
+    error = np.abs(np.fft.rfft(residual))[1: n // 2 + 1]
+    largest = int(np.argmax(error))
+    # an exact fit leaves rounding alone; it reads at the floor of double precision
+    return float(20 * np.log10(max(error[largest], 1e-15 * signal) / signal)), largest + 1
