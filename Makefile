@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone decoder test pytest signoff datasheet margins dvdd_step glitch clock_delay unit_merge crossings clean
+.PHONY: all build rtl vectors tone decoder test pytest signoff datasheet margins dvdd_step glitch clock_delay unit_merge common_source_charge crossings clean
 
 all: tone
 
@@ -42,7 +42,7 @@ DESIGN := bench/design.toml
 CORNERS := tt slow_cold fast_hot
 
 # margins probes devices by their schematic names and is a dc run, so it takes the schematic
-margins dvdd_step glitch clock_delay unit_merge: build
+margins dvdd_step glitch clock_delay unit_merge common_source_charge: build
 	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner $(if $(filter margins,$@),--schematic) || exit 1; done
 
 # each block's shortest bench once at each crossing of the corners, outside CI (make -j3 crossings
