@@ -152,6 +152,13 @@ def spreads(folder):
     return unit_spread, {direction: extraction.spread_ps(values) for direction, values in delays.items()}
 
 
+def played(sequence, lead_in=codes.LEAD_IN, after=4):
+    """The sequence with the record's first codes played again after it. The model's output is
+    read between its samples, so the record's last period takes in a little of the next code,
+    which must be the one that the repeated tone would play."""
+    return list(sequence) + list(sequence[lead_in:lead_in + after])
+
+
 def compile_model(folder):
     program = folder / "model.vvp"
     command = ["iverilog", "-g2012", f"-Pmodel_tb.STEPS={STEPS}", "-o", str(program)] + [str(s) for s in SOURCES]
@@ -247,7 +254,7 @@ def main():
         print(f"delay_spread_{direction}_ps = {delay_spread[direction]:.3f}")
 
     program = compile_model(folder)
-    sequence = codes.tone(TONE_SAMPLES, TONE_CYCLES)
+    sequence = played(codes.tone(TONE_SAMPLES, TONE_CYCLES))
     start = codes.update_time(codes.LEAD_IN)
     unit_current = {"msb": parameters["current"]["msb"] / extraction.UNITS_PER_MSB,
                     "lsb": parameters["current"]["lsb"]}

@@ -108,7 +108,7 @@ def main():
     # the model with the nominal parameters of the corner, as the transistor tone has no mismatch
     parameters = model.nominal(folder)
     program = model.compile_model(folder)
-    behaviour = model.run_model(program, folder / "model", parameters, codes.tone(),
+    behaviour = model.run_model(program, folder / "model", parameters, model.played(codes.tone()),
                                 **model.nominal_draw(parameters))
 
     transistor = figures(*output(records["quiet"]))

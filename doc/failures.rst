@@ -235,3 +235,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        carried about 0.1 LSB of noise, and the spikes at CK rising after the 7 to 8 step rose past
        0.5 LSB: settle read 22.84 ns at tt against 0.883 ns without bypass (2026-12-21).
      - Bypass stays off.
+   * - model bench, tone bench
+     - The model's output is read between its samples, eight a period, so the record's last period
+       took in the code that followed it, which the repeated tone does not play: that period stood
+       0.73 LSB off, and the model's own error of the 23.44 MHz tone read -78.65 dBc, flat over the
+       spectrum (tone bench at tt, 2026-12-21).
+     - The model plays the record's first four codes again after it (bench/model.py played). The
+       same run then read -90.39 dBc, and the model's SFDR of that tone 60.99 dBc against 60.72.

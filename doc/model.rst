@@ -68,21 +68,191 @@ cascodes and switches, any tie between a cell's on and off skews (drawn apart), 
 bias lines and supplies, and the output node's own pole, which the measured edges take before the
 node (100 ohm with about 0.5 pF, 0.004 dB at 100 MHz).
 
+The largest of these in the tone's own error are measured under Own error below.
+
 Agreement
 ---------
 
-bench/agree.py plays the 128-sample 23.44 MHz tone at tt on the whole circuit with the drawn
-msb_cell extracted (bench/tone.sp) and on the model with the nominal parameters of the same corner,
-with no mismatch draw since the transistor tone has none. It prints the two SFDR figures, their
-absolute difference as agree.gap_db, and the largest spur bin of each spectrum.
+The tone bench (bench/tone.py) plays the 128-sample 23.44 MHz tone on the whole circuit with the
+drawn msb_cell extracted, twice side by side (DVDD quiet, and with the square wave of the supply
+row), and runs the block runs of the model beside them. The model then plays the same 128 codes with
+the nominal parameters of the same corner, with no mismatch draw, since the transistor tone has
+none. The bench prints the SFDR of the quiet record and of the model, their absolute difference as
+tone.gap_db, and the largest spur bin of each spectrum.
 
-The transistor tone runs as four runs side by side, each playing a quarter of the record after the
-same eight periods of lead-in as the whole tone, and the quarters are joined into one record
-(dacmeas.spectrum.joined). The bench starts late in a sign-off, because signoff starts the rows'
-benches in the order of the rows, and a whole run of 16.5 minutes set the end of CI. On 2026-12-21
-at tt the joined record read 60.50 dBc, where one whole run (the CI run of commit cc855a9) read
-60.67 dBc; the first quarter matched the whole run exactly, and the others differed on the edges by
-up to 4.7 LSB and by 0.015 to 0.034 LSB on average, as the time steps of the runs differ.
+Beside the SFDR, which quantization sets at 8 bits, the bench prints the circuit's own error of
+each record, which no row judges: the output is averaged over each period, the averages are fitted
+by least squares to the code and the code before (an offset, a gain and a fixed delay, and with
+them the quantization, since the fit is on the codes), and the largest bin of what is left is given
+in dBc of the tone, with its bin (dacmeas.spectrum.own_error). A model that left out nothing would
+read the same as the transistors there.
+
+Own error
+---------
+
+The figures of this section come from the tone bench at tt, run with ``signoff sim`` on
+2026-12-21 (commit 868edd5), whose quiet record was run again with the bias lines, the supplies,
+every common-source node and the channel current of every switch saved; the output matched the
+first run's to the last digit. The transistors' own error read -68.63 dBc at bin 45, the third
+harmonic, and the model's, with the nominal parameters of the same run, -90.39 dBc at bin 49. The
+model leaves out about 22 dB of the circuit's own error, which quantization hides at 8 bits and
+would not hide at 10.
+
+The model writes its output once in each eighth of a period and the spectrum reads it by linear
+interpolation, so each period's average takes in 6/512 of the next period's first eighth. The
+model therefore plays the record's first four codes again after it. Without them the last period
+took in a code that the repeated tone does not play and stood 0.73 LSB off the fit, which read
+-78.65 dBc, flat over the spectrum. With 64 samples a period the model reads -92.00 dBc at bin 17.
+That error follows the code's three low bits: the LSB cell carries 0.27 % more than an eighth of an
+MSB cell (the transistors' static levels without mismatch read -91.4 dBc at bin 17 for the same
+reason). With the LSB current set to an eighth the model reads -94.58 dBc (bin 30), and with each
+off edge the mirror of the on edge -101.86 dBc. The output conductances move it by 0.17 dB.
+
+The transistors' residual was split by the saved switch currents. Each cell's differential current
+was averaged over each period, and the residual was split into the cells that held their side in
+that period, the cells that switched, and the output node (the output less the load times the
+summed switch currents). A part's share is the projection of its bin-45 phasor on the transistors'
+bin-45 phasor, so that the shares add up to 1. Of bin 45, 0.96 arises from 0.6 to 1.2 ns after
+the start of the period, while the cells switch; the half period that holds the rising CK edge
+carries -85.5 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the transistors' residual
+     - bin 45 alone (dBc)
+     - share of bin 45
+   * - cells that held their side
+     - -76.03
+     - 0.43
+   * - cells that switched
+     - -76.60
+     - 0.39
+   * - output node
+     - -81.15
+     - 0.13
+   * - terms that the model has
+     - -87.29
+     - 0.05
+
+Three terms that the model leaves out account for these parts. Each is the charge of a node that
+moves within a period, which the output pays in that period.
+
+The kick of VLOW. The falling gates of the switching cells drain their charge into VLOW, which
+rises by 0.57 mV per switching cell within 1.5 ns of an update (up to 8.7 mV in the record, where
+at most 18 cells switch at once), while VOFF falls by 1.07 mV per switching cell. From one period
+to the next VLOW keeps 16 % of its excess and gains 0.35 mV per switching cell, which follows the
+measured change with a correlation of 0.977. Every common-source node follows VLOW, by 0.91 in the
+MSB cells and 1.02 in the LSB cells, and the charge for its move comes from the side that the cell
+is on. The two sides pay with opposite signs, so the differential error is the code times the
+number of cells that switch, whose third harmonic falls in bin 45.
+
+The level of the common-source node. The on switch's source-gate voltage grows with its drain
+voltage, so the node sits higher by kappa times the voltage of the side that the cell is on. A
+switching cell's node moves by kappa times the step from the side it leaves to the side it joins,
+and the side it joins supplies the charge. This error too is the code times the number of cells
+that switch. ``make common_source_charge`` (bench/common_source_charge.py) runs the glitch bench
+with the outputs held at the levels of codes 0, 128 and 255 and gives kappa and the node's
+capacitance; in the tone the switching MSB cells fall by 0.90 nA per LSB of the code when turning
+on and 0.83 nA when turning off, against 0.96 nA from that bench.
+
+The output node. The output less the load times the switch currents settles with a mean time
+constant of 48.7 ps (the load with 0.49 pF), which grows by 2.4 ps, about 24 fF, from mid-scale to
+either end of the scale, as the junction capacitance of the switch drains does. A capacitance
+symmetric about mid-scale does not cancel between the outputs and leaves the square of the code
+times its change, again in bin 45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term left out
+     - built from
+     - bin 45 alone (dBc)
+     - share of bin 45
+   * - kick of VLOW through the common-source nodes
+     - VLOW and the follow factors of the tone run, capacitances from make common_source_charge
+     - -74.95
+     - 0.35
+   * - level of the common-source node
+     - kappa and capacitances from make common_source_charge
+     - -74.88
+     - 0.45
+   * - output node's time constant against its voltage
+     - 2.4 ps at either end of the scale, from the tone run
+     - -81.14
+     - 0.13
+
+.. list-table::
+   :header-rows: 1
+
+   * - own error at tt (dBc)
+     - bin 45
+     - bin 19
+     - bin 11
+     - bin 53
+   * - transistors
+     - -68.63
+     - -76.67
+     - -77.19
+     - -79.64
+   * - model, 64 samples a period
+     - -100.01
+     - -97.11
+     - -99.29
+     - -100.38
+   * - model with the three terms, VLOW as measured
+     - -69.29
+     - -77.64
+     - -77.64
+     - -82.14
+   * - model with the three terms, VLOW from its first-order fit
+     - -69.25
+     - -77.37
+     - -77.71
+     - -81.61
+
+With the three terms the model comes within 0.7 dB of the transistors at bin 45 and within 2.5 dB
+at the next three bins. These rows are a reconstruction, since the VLOW kick, its follow factors
+and the output node's 2.4 ps were taken from the same tone run; kappa and the capacitances come
+from a separate block run and agree with the tone run's own regression. The transistors less the
+three terms keep -88.7 dBc at bin 45, and the residual falls from 0.045 to 0.023 LSB rms. The
+other candidates each leave at most a tenth of the amplitude of bin 45: VOFF's fall (-94.2 dBc),
+VBP (AVDD less VBP moves by 0.12 uV per switching cell, -93.7 dBc), VBC and AVDD together
+(-88.3 dBc), the rising CK edge (its spike is proportional to the code, 0.26 LSB at code 0 and
+-0.26 LSB at code 255, but its area in a period's average is a gain, -92.2 dBc), the output
+conductance (below -91 dBc) and edges that depend on how many cells switch (-94.2 dBc).
+
+The model takes the three terms in once the array is drawn. Each cell gets a common-source node with
+its capacitance, its follow factor for VLOW and its kappa, whose change in each period is charged
+to the side that the cell ends on, spread as the cell's edge for a switching cell. VLOW gets a
+state of its own, with a kick per switching cell at each update and its recovery, from a block run
+of dac_bias on the drawn VLOW line; that line has resistance along the row, so each cell takes its
+own share. Each output gets a settling time constant that depends on its voltage, from the
+extracted output wiring and switch drains of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - make common_source_charge, 2026-12-21
+     - MSB kappa
+     - MSB capacitance (fF)
+     - LSB kappa
+     - LSB capacitance (fF)
+   * - tt
+     - 0.0789
+     - 38.1
+     - 0.0737
+     - 61.4
+   * - slow_cold
+     - 0.0724
+     - 36.5
+     - 0.0648
+     - 66.6
+   * - fast_hot
+     - 0.0916
+     - 46.6
+     - 0.0895
+     - 56.7
 
 Results
 -------

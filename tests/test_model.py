@@ -230,3 +230,9 @@ def test_parallel_draws_first_of_equal_lowest_and_failures():
         model.parallel_draws(6, 2, broken, lambda index, worker: None)
     with pytest.raises(MeasurementError):
         model.parallel_draws(3, 2, lambda index, worker: float("nan"), lambda index, worker: None)
+
+
+def test_played_repeats_the_record_after_it():
+    sequence = [9, 8, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    assert model.played(sequence, lead_in=2, after=3) == sequence + [1, 2, 3]
+    assert model.played(sequence, lead_in=2, after=3)[:len(sequence)] == sequence
