@@ -11,7 +11,7 @@ import numpy as np
 import codes
 from dacmeas import MeasurementError
 from dacmeas.io import read_table
-from dacmeas.settle import settle_time
+from dacmeas.settle import clock_step, settle_time
 from dacmeas.switching import glitch_area
 
 
@@ -55,6 +55,10 @@ def main():
     peak = output[window][np.argmax(np.abs(output[window] - eight))] - eight
     print(f"glitch_area_lsb_ns = {area / abs(lsb) * 1e9:.3f}")
     print(f"glitch_peak_lsb = {peak / abs(lsb):.2f}")
+
+    # step at each rising clk edge in the hold of code 8, against its settled level
+    step = clock_step(time, output, table["v(clk)"], edge, stop, eight)
+    print(f"ck_step_lsb = {abs(step) / abs(lsb):.3f}")
 
 
 def _falling_edge(time, clock, after):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dacmeas import MeasurementError
-from dacmeas.settle import settle_time
+from dacmeas.settle import clock_step, settle_time
 
 EDGE = 10e-9
 DELAY = 0.7e-9
@@ -60,3 +60,52 @@ def test_bad_record_fails():
     v[12000] = np.nan
     with pytest.raises(MeasurementError):
         settle_time(t, v, EDGE, FINAL, BAND)
+
+
+PERIOD = 5e-9
+LEVEL = 0.02
+
+
+def clocked(rising_peaks, falling_peak=3e-4):
+    # clk rises at 2.5 ns + k x 5 ns; a 0.2 ns triangle 0.3 ns after each edge
+    t = np.arange(0, 30e-9, 1e-12)
+    clock = np.where((t - 2.5e-9) % PERIOD < 0.5 * PERIOD, 1.8, 0.0)
+    v = np.full_like(t, LEVEL)
+    for index, peak in enumerate(rising_peaks):
+        centre = 2.8e-9 + index * PERIOD
+        v += peak * np.clip(1 - np.abs(t - centre) / 0.1e-9, 0, None)
+        v += falling_peak * np.clip(1 - np.abs(t - centre - 0.5 * PERIOD) / 0.1e-9, 0, None)
+    return t, v, clock
+
+
+def test_clock_step_known_peak():
+    t, v, clock = clocked([0, 1e-4, 1e-4, 1e-4, 1e-4, 1e-4])
+
+    # the first edge is before the window, and the larger falling-edge pulses are not counted
+    assert clock_step(t, v, clock, 5e-9, 29.5e-9, LEVEL) == pytest.approx(1e-4, rel=1e-3)
+    assert clock_step(t, v, clock, 5e-9, 29.5e-9, LEVEL + 2e-5) == pytest.approx(8e-5, rel=1e-3)
+
+
+@pytest.mark.parametrize("peaks, worst", [([2e-4, -3e-4], -3e-4), ([-3e-4, 2e-4], -3e-4),
+                                          ([-2e-4, 3e-4], 3e-4), ([3e-4, -2e-4], 3e-4)])
+def test_clock_step_takes_largest_edge(peaks, worst):
+    t, v, clock = clocked([5e-3] + peaks, falling_peak=0)
+    assert clock_step(t, v, clock, 5e-9, 15e-9, LEVEL) == pytest.approx(worst, rel=1e-3)
+
+
+def test_clock_step_bad_input_fails():
+    t, v, clock = clocked([1e-4] * 6)
+    with pytest.raises(MeasurementError):
+        clock_step(t, v, clock, 5e-9, 31e-9, LEVEL)
+    with pytest.raises(MeasurementError):
+        clock_step(t, v, clock, 10e-9, 5e-9, LEVEL)
+    with pytest.raises(MeasurementError):
+        clock_step(t, v, clock, 3e-9, 7e-9, LEVEL)
+    with pytest.raises(MeasurementError):
+        clock_step(t, v, np.zeros_like(t), 5e-9, 29.5e-9, LEVEL)
+    with pytest.raises(MeasurementError):
+        clock_step(t, v[:-1], clock, 5e-9, 29.5e-9, LEVEL)
+
+    v[20000] = np.nan
+    with pytest.raises(MeasurementError):
+        clock_step(t, v, clock, 5e-9, 29.5e-9, LEVEL)

@@ -1,6 +1,8 @@
 import numpy as np
 
 from dacmeas import MeasurementError
+from dacmeas.spectrum import _waveform
+from dacmeas.switching import crossings
 
 
 def settle_time(t, v, t_edge, final, band):
@@ -33,3 +35,34 @@ def settle_time(t, v, t_edge, final, band):
     boundary = final + band if start > final else final - band
     fraction = (start - boundary) / (start - end)
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_edge)
+
+
+def clock_step(t, v, clock, start, stop, level):
+    """Largest signed departure of v from level after each rising clock edge between start and
+    stop, each edge's window running to the clock's next falling edge (or to stop)."""
+    t, v = _waveform(t, v)
+    _, clock = _waveform(t, clock)
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    low, high = np.min(clock), np.max(clock)
+    if not high > low:
+        raise MeasurementError("the clock does not swing")
+    middle = 0.5 * (low + high)
+    rising = crossings(t, clock, middle, 1)
+    falling = crossings(t, clock, middle, -1)
+
+    edges = rising[(rising > start) & (rising < stop)]
+    if edges.size == 0:
+        raise MeasurementError(f"no rising clock edge between {start:.4g} and {stop:.4g} s")
+    worst = 0.0
+    for edge in edges:
+        later = falling[(falling > edge) & (falling < stop)]
+        end = later[0] if later.size else stop
+        inside = (t >= edge) & (t <= end)
+        if inside.sum() < 2:
+            raise MeasurementError(f"fewer than two points after the clock edge at {edge:.4g} s")
+        distance = v[inside] - level
+        largest = float(distance[np.argmax(np.abs(distance))])
+        if abs(largest) > abs(worst):
+            worst = largest
+    return worst
