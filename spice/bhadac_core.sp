@@ -7,7 +7,7 @@ xclock AVDD VSS CLK CK CKB clock_buffer
 * the drawn msb_cell couples 0.014 ff from CKB into its common-source node, which draws charge
 * from the on side at every ck edge. The same edge moves VLOW, and with it every on gate and
 * common-source node, the other way. Retune with any redraw of the cell.
-xcancel CKB VLOW sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 9.7 ff, 1 mv on VLOW against the 0.014 ff in each msb cell
+xcancel CKB VLOW sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 ff, about 1 mv on VLOW against 0.014 ff in each msb cell
 
 * msb cells, row k/4 and column k%4 of the matrix
 xmsb0 AVDD DVDD VSS CK CKB MSB0 VBP VBC VLOW VOFF VOUTP VOUTN msb_cell

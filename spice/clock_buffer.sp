@@ -3,8 +3,8 @@
 * supply filter
 * each ck edge draws about 1.5 pc, which bounced AVDD by 4.5 mv through the supply's 0.5 ohm
 * and stepped the output. The local capacitor now supplies the edge charge.
-xfilter AVDD supply VSS sky130_fd_pr__res_high_po w=5.73 l=1 m=8 $ 16 ohm, 9 mv at 0.55 ma of clock current
-xdecouple VSS supply VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=600 $ 100 pf, 1.6 ns with the filter
+xfilter AVDD supply VSS sky130_fd_pr__res_high_po w=5.73 l=1 m=32 $ 4 ohm, 2 mv at 0.55 ma of clock current
+xdecouple VSS supply VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200 $ 200 pf, 6 mv at an edge, so ck keeps its delay
 
 * ck branch, four stages
 xckap ck_1 CLK supply supply sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light load on the kit clock buffer

@@ -167,12 +167,12 @@ of CK.
 | block | file | MOSFETs | what it does |
 |---|---|---|---|
 | dac_bias | spice/dac_bias.sp | 40 | error amplifier (lvt input pair, n-well on the tail) forces VREF across RSET = 9.375 kohm (res_high_po) through a replica of one MSB cell with its switch on VLOW, and drives VBP; VBC from a resistor drop and a cascode replica; VLOW and VOFF from switch replicas through followers; start-up that lets go at 10 % of the replica current |
-| clock_buffer | spice/clock_buffer.sp | 18 | inverter tree on AVDD for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair |
+| clock_buffer | spice/clock_buffer.sp | 19 | inverter tree for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair, fed from AVDD through 4 ohm of res_high_po with a 200 pF gate capacitor that supplies the charge of each edge |
 | cell_latch | spice/cell_latch.sp | 12 | static latch on DVDD, transparent while CK is low: pass gates into a cross-coupled pair that gives Q and QB |
 | switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
 | msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn and extracted (doc/msb_cell_layout.rst) |
 | lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode; a 35 fF MIM capacitor from its common-source node to VSS and the drawn msb_cell's wire loads on its latch, driver and switch nets |
-| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, and estimated wire loads on the output, clock and bias lines |
+| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, a MIM capacitor from CKB to VLOW that cancels the drawn msb_cell's CKB coupling into its common-source node, and estimated wire loads on the output, clock and bias lines |
 | dac_decoder | rtl/dac_decoder.sv, flow/ | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register; 155 sky130_fd_sc_hd cells after the OpenROAD flow (doc/decoder_timing.rst) |
 | model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
@@ -194,7 +194,7 @@ and AVDD and DVDD through 0.5 ohm.
 | supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
 | loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
-| step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb |
+| step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb, and ck_step_lsb, the largest step of the output at a rising CLK edge in the hold of code 8 |
 | model | block runs at the corner (cell currents, output conductances, load, edges, and the spreads of the unit current and of the latch and driver delay from the kit's mismatch), then the model in Icarus on the 4096-sample tone of 963 cycles (47.0215 MHz) for 100 fixed-seed draws | sfdr_dbc (worst draw), sfdr_median_dbc, sfdr_nominal_dbc and every parameter |
 | agree | the tone deck at tt, and the model with the nominal parameters of tt on the same 128 codes | gap_db, both SFDR figures and both largest spur bins |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
