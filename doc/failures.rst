@@ -235,3 +235,29 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        carried about 0.1 LSB of noise, and the spikes at CK rising after the 7 to 8 step rose past
        0.5 LSB: settle read 22.84 ns at tt against 0.883 ns without bypass (2026-12-21).
      - Bypass stays off.
+   * - clock_buffer
+     - In the hold of code 8 every rising CK edge stepped the output by 0.444, 0.357 and
+       0.464 LSB at tt, slow_cold and fast_hot, against the settle row's 0.5 LSB band. Each edge
+       drew about 1.5 pC from AVDD, which fell 4.5 mV through the supply's 0.5 ohm and pulled
+       charge out of every cell's common-source node through its cascode, so the on side lost
+       current. With the buffer on a supply of its own the step was 0.27 LSB at tt (step bench and
+       copies of its deck, 2026-12-21).
+     - The buffer runs from AVDD through 4 ohm of res_high_po, with a 200 pF gate capacitor that
+       supplies each edge. AVDD moves by 0.7 mV instead of 4.5 mV.
+   * - clock_buffer
+     - Through 16 ohm with 100 pF, the buffer's supply sagged by 9 mV and its edges dipped it by
+       about 16 mV, so CK's delay at slow_cold grew by 1.8 ps and its rise time by 6.6 ps
+       (clock_delay bench).
+     - 4 ohm and 200 pF: the delay stays within 0.1 ps at the three corners and the rise time
+       grows by 1.3 to 2.2 ps.
+   * - bhadac_core
+     - With AVDD held ideal the step was still 0.27 LSB at tt and 0.28 LSB at fast_hot. The drawn
+       msb_cell couples 0.014 fF from CKB into its common-source node, and without that capacitor
+       the step fell to 0.05 LSB. The charge leaves the on side of each cell, so the step follows
+       the code: 0.44, 0.02 and -0.45 LSB at codes 8, 128 and 247 at tt.
+     - A 12 fF MIM capacitor from CKB to VLOW moves every on gate, and with it each common-source
+       node, the other way. The step is 0.109, 0.115 and 0.141 LSB at tt, slow_cold and fast_hot.
+   * - bhadac_core
+     - A capacitor from CKB to VBC instead left 0.23 LSB with 2 fF and -0.26 LSB with 4 fF at tt,
+       because its kick reaches the common-source node through the cascode after the CKB coupling.
+     - The cancellation capacitor goes to VLOW.
