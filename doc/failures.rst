@@ -248,8 +248,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - Through 16 ohm with 100 pF, the buffer's supply sagged by 9 mV and its edges dipped it by
        about 16 mV, so CK's delay at slow_cold grew by 1.8 ps and its rise time by 6.6 ps
        (clock_delay bench).
-     - 4 ohm and 200 pF: the delay stays within 0.1 ps at the three corners and the rise time
-       grows by 1.3 to 2.2 ps.
+     - 4 ohm and 200 pF: CK's delays stay within 0.2 ps of their values before the filter at the
+       three corners, its rise time grows by 1.3 to 2.2 ps and its fall time by 0.3 ps
+       (clock_delay bench, 2026-12-21).
+   * - clock_buffer
+     - A CK driver of 46 um instead of 45 um, to win back the rise time, moved the rising delay by
+       -1.1 to -1.8 ps and the duty error by 1.5 to 2.4 ps.
+     - The driver stays at 45 um.
    * - bhadac_core
      - With AVDD held ideal the step was still 0.27 LSB at tt and 0.28 LSB at fast_hot. The drawn
        msb_cell couples 0.014 fF from CKB into its common-source node, and without that capacitor
