@@ -5,8 +5,9 @@ xclock AVDD VSS CLK CK CKB clock_buffer
 
 * ckb kick cancellation
 * the drawn msb_cell couples 0.014 ff from CKB into its common-source node, which draws charge
-* from the on side at every ck edge. The same edge moves VLOW, and with it every on gate and
-* common-source node, the other way. Retune with any redraw of the cell.
+* from the on side at every ck edge. This capacitor moves VLOW, and with it every on gate and
+* common-source node, the other way. It must be retuned, or dropped for a shield, whenever the
+* cell is redrawn.
 xcancel CKB VLOW sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 ff, about 1 mv on VLOW against 0.014 ff in each msb cell
 
 * msb cells, row k/4 and column k%4 of the matrix

@@ -1,8 +1,8 @@
 .subckt clock_buffer AVDD VSS CLK CK CKB
 
 * supply filter
-* each ck edge draws about 1.5 pc, which bounced AVDD by 4.5 mv through the supply's 0.5 ohm
-* and stepped the output. The local capacitor now supplies the edge charge.
+* each ck edge draws about 1.5 pc, which would move AVDD by 4.5 mv through the supply's 0.5 ohm
+* and step the output with it, so a local capacitor supplies the edge charge.
 xfilter AVDD supply VSS sky130_fd_pr__res_high_po w=5.73 l=1 m=32 $ 4 ohm, 2 mv at 0.55 ma of clock current
 xdecouple VSS supply VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200 $ 200 pf, 6 mv at an edge, so ck keeps its delay
 
