@@ -14,6 +14,8 @@ vsquare_low dvdd_source dvdd_step pulse(0 {-square} {square_start + 20n} 1n 1n 1
 acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
 
 .control
+* a second reading, before the saves, lays the devices out together in memory (signoff/bhadac.toml)
+reset
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) v(dvdd)
