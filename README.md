@@ -144,7 +144,7 @@ mode the kit's model parameters took 150 to 200 s to expand for the core and mos
 static sweep fell into gmin stepping; XSPICE devices cut trtol to 1 for the whole circuit. The tone
 at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and 61.10 dBc and 5.744 mW
 without (18 minutes); the static sweep at tt gave the same DNL, INL and full scale both ways.
-The tone, supply and agreement decks limit the time step to 80 ps (doc/failures.rst).
+The tone deck limits the time step to 80 ps (doc/failures.rst).
 
 ## Ports
 
@@ -180,10 +180,11 @@ of CK.
 | model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
 The benches are plain ngspice decks in bench/, each with its Python post, but for five command
-benches: bench/supply.py runs its deck twice side by side, bench/model.py runs the model's block
-decks and then the model, bench/agree.py runs the tone deck and the model, bench/decoder.py compiles
+benches: bench/tone.py runs its deck twice side by side with the model's block decks and then the
+model, bench/static_run.py runs the static deck so that its mismatch samples read the kit's models
+whole, bench/model.py runs the model's block decks and then the model, bench/decoder.py compiles
 and runs two SystemVerilog testbenches in Icarus, and flow/run.py runs the OpenROAD flow. The
-whole-circuit benches (convert, tone, supply, step, agree) run the decoder as RTL in d_cosim with
+whole-circuit benches (convert, tone, step) run the decoder as RTL in d_cosim with
 Icarus, clocked by CK (bench/harness.sp). Its even outputs reach the cells at the routed decoder's
 earliest arrival after CK rises and its odd ones at the latest, each through a
 sky130_fd_sc_hd__buf_2 on a supply of its own. CLK comes through a kit clkbuf_4 on a quiet supply,
@@ -193,13 +194,11 @@ and AVDD and DVDD through 0.5 ohm.
 |---|---|---|
 | static | 256 dc codes on the cell inputs, CK held low, the MSB count swept within each LSB count | dnl_lsb, inl_lsb, full_scale_ma |
 | convert | 30 codes at 200 MS/s that toggle every decoder output, each applied at the setup or the hold limit of CODE at the CLK pin | error_lsb, and the code_setup_ns and code_hold_ns that it applied |
-| tone | 128-sample coherent sine of 15 cycles (23.4375 MHz) | sfdr_dbc, power_mw |
-| supply | the tone in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it | spur_dbfs |
+| tone | the 128-sample coherent sine of 15 cycles (23.4375 MHz) in two runs side by side, with DVDD quiet and with a 100 mVpp 25 MHz square wave on it, beside the model's block runs; then the model on the same codes with the nominal parameters of the corner | sfdr_dbc and power_mw of the quiet run, spur_dbfs, sfdr_model_dbc, gap_db, the largest spur bin of each, and the own error of each record (own_error_transistor_dbc, own_error_model_dbc) with its bin |
 | loop | Tian's injection at a split of VBP (dac_bias_loop), 38 cells as the load | phase_margin_deg, dc_gain_db, unity_gain_hz |
 | startup | AVDD and DVDD ramps of 1 us and 100 us, clock stopped | settle_us, reference_ua |
 | step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb, and ck_step_lsb, the largest step of the output at a rising CLK edge in the hold of code 8 |
 | model | block runs at the corner (cell currents, output conductances, load, edges, and the spreads of the unit current and of the latch and driver delay from the kit's mismatch), then the model in Icarus on the 4096-sample tone of 963 cycles (47.0215 MHz) for 100 fixed-seed draws | sfdr_dbc (worst draw), sfdr_median_dbc, sfdr_nominal_dbc and every parameter |
-| agree | the tone deck at tt, and the model with the nominal parameters of tt on the same 128 codes | gap_db, both SFDR figures and both largest spur bins |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
 | decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later, and the settled output of the model with ideal cells against the code within half an LSB; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
 | margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
@@ -218,8 +217,12 @@ points a clock period over exactly the 128 periods of the record, after 8 period
 searches bins 1 to 64 of that record, so the zero-order-hold image is not a spur. spur_dbfs is the
 largest bin of the difference of the complex spectra with and without the square wave, relative to
 the tone; the signal bin itself is left out, since a change of the tone's own amplitude or delay is
-not a spur. Settling counts from the falling CLK edge that opens the latches, to within 0.5 LSB.
-Conversion samples each period 0.5 ns before the next update.
+not a spur. The own error of a record is the largest bin of its period averages less their
+least-squares fit on the code and the code before, which takes out quantization, gain, offset and a
+fixed delay, in dBc of the tone. Settling counts from the falling CLK edge that opens the latches,
+to within 0.5 LSB, and ck_step_lsb is the largest departure from the settled level of code 8 after
+each rising CLK edge of its hold, up to the next falling edge. Conversion samples each period 0.5 ns
+before the next update.
 
 Each design failure met on the way is in doc/failures.rst with its cause and fix, and the findings of
 the plan's review, with the tests and runs that cover them, are in doc/design_review.rst. The runs of
