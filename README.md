@@ -26,7 +26,7 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit dfe1506, which runs
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 97fa4bd, which runs
 `signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
 of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
 in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
@@ -39,41 +39,51 @@ corner and the figures that no row judges.
 
 | row, bench | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.131 | 0.145 | 0.130 | transistors, extracted msb_cell in the core | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.298 | 0.365 | 0.232 | transistors, extracted msb_cell in the core | met |
+| dnl, static, 10 samples | < 0.5 LSB | 0.131 | 0.138 | 0.140 | transistors, extracted msb_cell in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.212 | 0.260 | 0.186 | transistors, extracted msb_cell in the core | met |
 | full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell in the core | met |
-| conversion, convert | <= 1 LSB | 0.275 | 0.252 | 0.298 | transistors, extracted msb_cell in the core | met |
-| sfdr_23, tone | >= 45 dBc | 60.67 | 60.93 | 60.97 | extracted msb_cell in the core | met |
-| supply_spur, supply | <= -50 dBFS | -62.37 | -56.76 | -64.02 | transistors, extracted msb_cell in the core | met |
-| settle, step | <= 4 ns | 0.883 | 0.956 | 0.871 | extracted msb_cell in the core | met |
-| power, tone | <= 12 mW | 5.958 | | | transistors, extracted msb_cell in the core | met |
-| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | transistors, extracted msb_cell in the core | met |
+| conversion, convert | <= 1 LSB | 0.280 | 0.259 | 0.302 | transistors, extracted msb_cell in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.72 | 60.96 | 60.97 | extracted msb_cell in the core | met |
+| supply_spur, tone | <= -50 dBFS | -61.94 | -56.94 | -64.19 | transistors, extracted msb_cell in the core | met |
+| settle, step | <= 4 ns | 0.902 | 0.973 | 0.894 | extracted msb_cell in the core | met |
+| power, tone | <= 12 mW | 5.967 | | | transistors, extracted msb_cell in the core | met |
+| loop_margin, loop | >= 60 deg | 86.32 | 86.50 | 86.40 | transistors, extracted msb_cell in the core | met |
 | startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | transistors, extracted msb_cell in the core | met |
-| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.69 | 59.64 | 62.04 | model | met |
-| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.69 | 59.64 | 62.04 | model | met |
-| agreement, agree | <= 3 dB | 0.22 | | | model and extracted msb_cell in the core | met |
+| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.67 | 59.54 | 62.12 | model | met |
+| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.67 | 59.54 | 62.12 | model | met |
+| agreement, tone | <= 3 dB | 0.27 | | | model and extracted msb_cell in the core | met |
 | decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
 | decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
 | decoder_routed, flow | 0 violations | 0 | | | routed decoder, OpenROAD | met |
 | decoder_setup, flow | >= 0 ns | 0.352 | | | routed decoder, slow and fast Liberty | met |
 | decoder_hold, flow | >= 0 ns | 0.280 | | | routed decoder, slow and fast Liberty | met |
-| cs_excursion, switching | <= 50 mV | 17.51 | 17.36 | 19.89 | extracted msb_cell alone | met |
+| cs_excursion, switching | <= 50 mV | 17.22 | 17.03 | 19.47 | extracted msb_cell alone | met |
 
 signoff/msb_cell.toml also found zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, an LVS match of 37 devices and 158 fF of extracted wiring. The decoder rows and the flow take
 no circuit corner; the flow times its own slow and fast Liberty corners (doc/decoder_timing.rst).
 
-The model's 47.02 MHz tone reads 68.5 dBc with the nominal cells at every corner and a median of
-68.5 dBc over the draws, so the quantization of the 4096-sample record limits most draws. The worst
-draw is set by its unit currents: the worst draw at tt, run again from its parameter file, read
-61.27 dBc with its skews set to zero and 68.53 dBc with nominal currents and its own skews (model
-testbench in Icarus, 2026-12-21). The model and the transistors put their largest spur of the
-23.44 MHz tone in the same bin, 49.
+The model's 47.02 MHz tone reads 68.63 dBc with the nominal cells at every corner and a median of
+68.58 to 68.63 dBc over the draws, so the quantization of the 4096-sample record limits most draws.
+The worst draw is set by its unit currents: the worst draw at tt of an earlier run, played again
+from its parameter file, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal
+currents and its own skews (model testbench in Icarus, 2026-12-21). The model and the transistors
+put their largest spur of the 23.44 MHz tone in the same bin, 49, at tt and slow_cold; at fast_hot
+the transistors' is bin 29.
 
-Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.053 mW and
-7.050 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
-327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.30, 2.22 and 2.46 LSB from its
-final level, with a net glitch area of 0.751, 0.366 and 0.841 LSB ns. With the 100 us ramp the
+The SFDR of the 23.44 MHz tone is set by quantization. The circuit's own error of that tone, what
+is left of the output's period averages after a fit on the code and the code before, read -68.21,
+-72.03 and -67.31 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
+bin 45, where the model read -90.41, -92.40 and -85.86 dBc. The model leaves out the charge of the
+common-source nodes as VLOW is kicked by the cells that switch and as the output levels move them,
+and the output node's capacitance against its voltage (doc/model.rst, Own error); at 8 bits
+quantization hides them, and at 10 bits it would not.
+
+Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.062 mW and
+7.057 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
+327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.48, 2.37 and 2.65 LSB from its
+final level, with a net glitch area of 0.782, 0.368 and 0.912 LSB ns, and in the hold of code 8
+each rising CLK edge stepped the output by at most 0.109, 0.114 and 0.141 LSB (ck_step_lsb). With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
@@ -96,14 +106,15 @@ Four planted faults are caught on every run, each a patch that signoff applies t
 
 | fault | slip | caught by, in the same run |
 |---|---|---|
-| tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, 2.250 mA at tt |
-| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.14 to 43.95 dBc at the three corners |
+| tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, 2.2502 mA at tt |
+| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.18 to 43.94 dBc at the three corners |
 | tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn cell |
 | tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, 12,294 failed checks |
 
 What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
-crossings and the drawn cell miss, which no row of the specification reads, and one item on the
-sign-off tool itself.
+crossings and the drawn cell miss, which no row of the specification reads, one item on the sign-off
+tool itself, and the blocks and modes not built yet (msb_cell redrawn for abutment, lsb_cells and
+cell_array with their rows, power-down and the 10-bit extension).
 
 ## Set-up
 
