@@ -144,7 +144,11 @@ the clock feedthrough, power-down and the 10-bit extension).
        dvdd_step, glitch) run from bench/design.toml by make targets, outside every sign-off.
        Whole CI runs with the extracted cell took 41.7 to 48.0 minutes before the unit sources
        were merged and the draws shared out, and 38.6 and 38.1 minutes after (commits dfe1506
-       and 68780ab, 2026-12-21).
+       and 68780ab, 2026-12-21), with 211 CPU-minutes (107 minutes on two cores). One tone bench
+       now plays the quiet and the noisy tone side by side with the model, ngspice's spe mode keeps
+       one model bin of each kit device, and the core decks without mismatch read the circuit a
+       second time: the run of commit 97fa4bd took 12.5 minutes on eight cores with 73.4
+       CPU-minutes, and TWO_CORE_RUN.
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as
@@ -209,8 +213,17 @@ the clock feedthrough, power-down and the 10-bit extension).
        settle row's 0.5 LSB band, and CK and CKB trunks beside the output joins would add about
        6 LSB at every edge.
      - serious
-     - CK_STEP_FIX
-     - CK_STEP_RUN
+     - The clock buffer runs from AVDD through 4 ohm of res_high_po with a 200 pF gate
+       capacitor that supplies the 1.5 pC of each edge, so AVDD moves 0.7 mV instead of 4.5 mV.
+       A 12 fF MIM capacitor from CKB to VLOW cancels the 0.014 fF that the drawn msb_cell
+       couples from CKB into its common-source node, until the redraw shields that net. The step
+       followed the code (0.44, 0.02 and -0.45 LSB at codes 8, 128 and 247 at tt), so it was
+       distortion as well as a clock tone. Two rows lost a little margin: settle reads 17 to
+       23 ps later, because the clock's feedthrough had cancelled part of the 7 to 8 overshoot,
+       and power 9 uW more, which the cancellation capacitor draws. CK's delays stay within
+       0.2 ps of their values before (clock_delay bench).
+     - step bench's ck_step_lsb, 0.109, 0.114 and 0.141 LSB, and the settle row, 0.902, 0.973
+       and 0.894 ns, at tt, slow_cold and fast_hot (CI run of commit 97fa4bd, 2026-12-21)
    * - A3
      - Mirrored pairs carry the same bowl error, and taken nearest first they add up: with a 1 %
        bowl, 0.29 LSB of INL and HD2 of the 47.02 MHz tone near -58.7 dBc.
