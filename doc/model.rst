@@ -254,13 +254,31 @@ extracted output wiring and switch drains of the array.
      - 0.0895
      - 56.7
 
+In the CI run of commit 97fa4bd (2026-12-21), with the clock buffer's supply filter and the CKB
+cancellation capacitor in the core, the tone bench printed the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - own error of the 23.44 MHz tone (dBc, bin)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - transistors
+     - -68.21, 45
+     - -72.03, 45
+     - -67.31, 45
+   * - model, nominal parameters of the corner
+     - -90.41, 49
+     - -92.40, 49
+     - -85.86, 17
+
 Results
 -------
 
-From the CI run of 2026-12-21 on a clean clone of commit dfe1506 (``signoff run
-signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner; the run of commit 191fb1e,
-before the unit sources of the drawn cell were merged in the benches, printed the same figures. Currents are per cell at 0 V,
-conductances per cell, delays from the falling CK edge at the cell to the differential output
+From the CI run of 2026-12-21 on a clean clone of commit 97fa4bd (``signoff run
+signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner. Currents are per cell at
+0 V, conductances per cell, delays from the falling CK edge at the cell to the differential output
 current crossing halfway, averaged over both directions, and the SFDR figures are of the 47.02 MHz
 tone.
 
@@ -277,24 +295,24 @@ tone.
      - 70.070
    * - lsb cell current (uA)
      - 7.9866
-     - 7.2369
-     - 8.8062
+     - 7.2365
+     - 8.8069
    * - msb cell conductance on and off (nS)
      - 62.99 and 0.887
-     - 43.05 and 0.071
-     - 131.3 and 8.87
+     - 42.74 and 0.073
+     - 131.3 and 8.83
    * - lsb cell conductance on and off (nS)
      - 3.605 and 0.0019
-     - 2.916 and 0.0011
-     - 4.948 and 0.0141
+     - 2.827 and 0.0011
+     - 5.069 and 0.0141
    * - load (ohm)
      - 99.90
      - 110.55
      - 90.11
    * - msb and lsb delay (ps)
-     - 184.1 and 193.1
-     - 238.3 and 240.8
-     - 147.3 and 153.9
+     - 184.3 and 193.5
+     - 238.8 and 241.5
+     - 147.2 and 154.2
    * - steps until every edge has settled
      - 5
      - 5
@@ -308,19 +326,20 @@ tone.
      - 4.21 and 3.66
      - 2.35 and 2.17
    * - SFDR with nominal cells (dBc)
-     - 68.53
-     - 68.53
-     - 68.52
+     - 68.63
+     - 68.63
+     - 68.63
    * - SFDR, median of 100 draws (dBc)
-     - 68.51
-     - 68.49
-     - 68.51
+     - 68.61
+     - 68.58
+     - 68.63
    * - SFDR, worst of 100 draws, model_sfdr_47 (dBc)
-     - 60.69
-     - 59.64
-     - 62.04
+     - 60.67
+     - 59.54
+     - 62.12
 
-The worst draw at tt, run again from its parameter file in the model testbench, read 61.27 dBc with
-its skews set to zero and 68.53 dBc with nominal currents and its own skews, so its unit currents
-set it. The LSB cell carries 0.15 to 0.54 % more than an eighth of an MSB cell, within the unit
-spread.
+The worst draw at tt of an earlier run (commit dfe1506), played again from its parameter file in
+the model testbench, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal currents
+and its own skews, so its unit currents set it. The LSB cell carries 0.27 % more than an eighth of
+an MSB cell at tt, within the unit spread. The nominal figure is 0.10 dB above that run's, because
+the model now plays the record's first codes after it (Own error, above).
