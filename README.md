@@ -129,8 +129,8 @@ Both make the Python venv under build/ from requirements.txt first, draw the msb
 build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
 Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
 `make layout` and `make layout_png` (the drawn cell and its picture, which needs a Python with the
-klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`
-and `make unit_merge` (design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
+klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`,
+`make unit_merge` and `make common_source_charge` (design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
 `make datasheet RUN="..."`, which fills the tables and curves of doc/datasheet.md from the last whole
 sign-off in build/signoff and names that run.
 
@@ -244,56 +244,56 @@ reference manual for users of the IP.
 
 ## Cost
 
-The whole CI run of commit dfe1506 took 38.6 minutes (2,314 s) on eight cores, on 2026-12-21, with
-an empty HOME: 34.4 minutes for the benches of signoff/bhadac.toml, 3.0 minutes for its planted
-faults, and half a minute for signoff/msb_cell.toml; those of commit 7dee64d, which adds a
-design-time bench's tests, and of commit 68780ab, which puts the model's draws in a tested function
-of their own, took 38.6 minutes (2,317 s) and 38.1 minutes (2,286 s), with the same figures. Before
-the benches took the drawn cell's unit sources as one instance and the model's draws ran four at a
-time, whole runs with the same verdicts took 41.7 minutes (commit 191fb1e), 43.0 (66aabfc), 46.7
-(f75a3ed) and 48.0 (750ec2a). In every CI run signoff started the benches in the order of the
-specification's rows, each on its own core: the 31 static runs first, then the conversion, tone and
-supply runs, and the agreement bench near the end, after the model; the planted faults run after
-every bench. An earlier run of commit cc855a9, with the agreement bench's transistor tone as one
-run, took 55.7 minutes, because that run of 16.5 minutes started 33 minutes in; the bench now plays
-its tone in four quarters side by side (doc/model.rst). In the run of commit dfe1506 the tone and
-supply runs started about 8 minutes in and took 18 to 19 minutes each, against about 15 minutes of
-CPU, because up to twelve ngspice runs shared the eight cores. Runs of the same benches have
-differed by up to 6.3 minutes (41.7 to 48.0), so the 38.6 minutes leave about that much below the 45
-that CI is held to, and are still over the 30 that it aims at.
+Whole CI runs of commit 97fa4bd on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME
+under `/usr/bin/time -v`, whose user and system time sum over every process of the run. Both ended
+SIGNOFF PASS on both configurations with the same figures.
 
-The CPU time of one run is that of `signoff sim signoff/bhadac.toml BENCH --corner tt` under
-/usr/bin/time on 2026-12-21, with other runs of the day sharing the machine, except static, whose
-figure is rusage in a copy of its nominal deck run alone; the wall time in CI is from the run
-folders' files in the run of commit dfe1506.
+| run | wall time | CPU time, user plus system |
+|---|---|---|
+| eight cores | 12.5 minutes (753 s) | 73.4 minutes (4,401 s) |
+| two cores, `taskset -c 0,1 bash .ci/run` | TWO_CORE_WALL | TWO_CORE_CPU |
 
-| bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run in CI |
+The review's run of commit 8d69f9f took 35.1 minutes (2,106 s) on eight cores and 106.8 minutes
+(6,409 s) on two, with 211 CPU-minutes. Three changes, in the order made, brought it down; the
+whole run was measured before the first and after the last, not between them.
+
+| change | what it saves |
+|---|---|
+| one tone bench: the quiet and the noisy tone side by side, the model's block runs beside them and the model on the same codes, in place of the tone, supply and agreement benches | a third tone run at each corner and the agreement bench's own transistor tone in four parts; the tone bench at tt took 22.3 CPU-minutes (1,339 s, commit 868edd5) |
+| the clock buffer's supply filter and the CKB cancellation capacitor | nothing; the step at tt kept its 5,273 time points |
+| ngspice's spe mode, which keeps one of the 40 to 48 binned model cards of each kit device, and a second reading of the circuit (reset) in the whole-circuit decks without mismatch | expansion and parsing of the core fell from 55 to 60 s to about 5 s a run (signoff/bhadac.toml); the tone bench at tt took 10.2 CPU-minutes |
+
+Each change was run with its figures before and after: the spe mode and the second reading left
+the step at tt, slow_cold and fast_hot within 1 ps, 0.01 LSB and 0.01 LSB ns of the runs before it
+(0.902, 0.973 and 0.894 ns; ck_step_lsb 0.109, 0.114 and 0.141), the tone at tt within 0.01 dB
+and 0.001 mW (60.72 dBc, 5.967 mW), and the static run at tt without mismatch at the same DNL, INL
+and full scale (0.020 LSB, 0.0193 LSB, 2.0306 mA). The tone deck of 700 ns takes 17,246 time points,
+2,430 of them rejected for truncation error, and 66,304 Newton iterations, 3.8 a point; 73 % of
+its transient goes into evaluating the devices and 13 % into factoring (ngspice's rusage at tt,
+2026-12-21). The mismatch samples read the kit's models whole, because in spe mode the unused cards
+no longer draw random numbers, and each sample would fall on other draws of its seed; the samples of
+this run differ from those of the review's run because the clock buffer's new devices come before
+the cells in the draw.
+
+The CPU time of each bench is that of one `signoff sim signoff/bhadac.toml BENCH --corner tt`
+under /usr/bin/time, one bench at a time on six cores (taskset -c 2-7) while the two-core CI run
+held the other two, on 2026-12-21; the static bench's mismatch sample is the difference between a
+run with two samples and one without.
+
+| bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run |
 |---|---|---|---|
-| static | 31 (10 samples at each corner, and tt alone) | 1.8 minutes, 0.8 of them before the sweep | 1.7 to 2.5 minutes |
-| convert | 3 | 5.2 minutes | 5.4 to 6.4 minutes |
-| tone | 3 | 14.8 minutes | 18.0 to 18.8 minutes |
-| supply | 3, each two ngspice runs side by side | 29.5 minutes for both runs (15.1 of wall time) | 18.7 to 19.4 minutes |
-| agree | 1, four ngspice runs side by side, the model's block runs and the model | 20.0 minutes for all (5.2 of wall time) | 6.9 minutes |
-| step | 3 | 3.9 minutes | 5.7 to 5.8 minutes |
-| model | 3, block runs side by side, then 100 model runs four at a time | 3.4 minutes (1.6 of wall time) | 2.7 minutes |
-| loop | 3 | 0.8 minutes | 1.1 to 1.2 minutes |
-| startup | 6 | 1.4 minutes a ramp | 1.3 to 3.1 minutes |
-| decoder | 1 | 0.2 minutes | 0.2 minutes |
-| flow | 1 | 3.5 minutes (208 s in the flow itself, from the CI run) | 4.5 minutes |
-| faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column | 5 | as their benches | 3.0 minutes for all, side by side |
-| signoff/msb_cell.toml, DRC, LVS, extraction, switching at three corners and its fault | 1 | | 0.5 minutes |
+| static | 31: 10 mismatch samples at each corner, and tt alone | 0.6 minutes (36 s) without mismatch, 0.6 minutes a sample | 0.6 minutes |
+| tone | 3, each two ngspice tone runs, the model's two block runs and the model | 10.2 minutes (609 s) | 5.2 minutes |
+| convert | 3 | 1.5 minutes (90 s) | 1.5 minutes |
+| step | 3 | 1.4 minutes (82 s) | 1.4 minutes |
+| model | 3, block runs side by side, then 100 model runs four at a time | 1.1 minutes (65 s) | 0.5 minutes |
+| startup | 3, with the 1 us and the 100 us ramp | 0.8 minutes (46 s) for both ramps | 0.6 minutes |
+| loop | 3 | 0.1 minutes (8 s) | 0.1 minutes |
+| decoder | 1 | 0.1 minutes (4.5 s) | 0.1 minutes |
+| flow | 1 | 1.5 minutes (90 s) | 1.5 minutes |
+| switching (signoff/msb_cell.toml) | 3 | 0.1 minutes (7 s) | 0.1 minutes |
+| planted faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column, switch_well_avdd (LVS) | 6 | as their benches | 1.0 minute for those of signoff/bhadac.toml, side by side in the eight-core run |
 
-ngspice expands each kit device into its own copy of the kit's models before it simulates, in a time
-that grows with the square of the devices: 18.6 s for 800 transistors alone, and for the 1,663 kit
-transistors of the tone deck 78 s of expansion and 25 s of parsing (rusage, 2026-12-21). The benches
-therefore simulate the drawn cell's extraction less its sixteen dummies per cell, whose four
-terminals are all on AVDD, and with its eight parallel unit sources as one instance of m = 8 and
-mult = 8, as netgen merges them when it compares the cell (layout/active_netlist.py,
-doc/msb_cell_layout.rst). The kit divides a device's threshold draw by sqrt(l w mult), so the one
-instance has the spread of the sum of eight draws: `make unit_merge`, with the drains 0.4 V below
-AVDD as in the cell, gave the same group current both ways without mismatch (63.865, 58.063 and
-69.953 uA at tt, slow_cold and fast_hot), and a spread of 0.778, 0.901 and 0.656 % over 400 groups
-of eight separate units against 0.781, 0.904 and 0.658 % over 400 single instances (four fixed
-seeds, 2026-12-21). That took the tone deck to 1,446 transistors, 60 s of expansion and 19 s of
-parsing, and its first 150 ns from 253 s to 207 s of CPU; the static run at tt took 108 s, 49 s of
-it before the sweep.
+These add up to about 72 CPU-minutes for a whole run, with the build and the tests, against the
+73.4 measured. In the eight-core run signoff started the static samples and the tone runs first,
+and the tone bench, 5.2 minutes of wall time alone, set the end of the benches.
