@@ -65,7 +65,7 @@ the clock feedthrough, power-down and the 10-bit extension).
      - Ideal 8-bit quantization of the 15/128 tone puts -57 to -61 dBc on the bins of the square
        wave's sidebands, so a good design reads -49.9 dBFS at bin 31.
      - serious
-     - The supply bench plays the tone in two runs with the same stimulus, without and with the
+     - The tone bench plays the tone in two runs with the same stimulus, without and with the
        square wave, and spur_dbfs is the largest bin of the difference of the complex spectra.
      - supply_spur row; tests/test_spectrum.py (a -55 dBFS spur planted at bin 31 of an 8-bit
        tone is found within 0.5 dB)
