@@ -8,8 +8,6 @@ vdvdd dvdd_source 0 {vddd}
 acodes [code7 code6 code5 code4 code3 code2 code1 code0] convert_codes
 
 .control
-* a second reading, before the saves, lays the devices out together in memory (signoff/bhadac.toml)
-reset
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) v(clk)

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import subprocess
@@ -39,40 +38,13 @@ def linked(text, folder):
     return re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
 
 
-def has_mismatch(header):
-    """Whether a header turns the kit's mismatch on."""
-    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header)
-    if len(found) != 1 or found[0] not in ("0", "1"):
-        raise MeasurementError("the header sets MC_MM_SWITCH to neither 0 nor 1, or more than once")
-    return found[0] == "1"
-
-
-def unpruned(init):
-    """signoff's ngspice init without a compatibility mode.
-
-    The configuration's spe mode keeps only the bin of each kit device that its size falls in, so
-    the unused bins no longer draw random numbers and a mismatch run would fall on other draws of
-    its seed; a mismatch run therefore reads the kit's models whole."""
-    lines = init.splitlines()
-    if not any(re.match(r"(?i)\s*set\s+num_threads\s*=\s*1\s*$", line) for line in lines):
-        raise MeasurementError("no 'set num_threads=1' in the ngspice init; not signoff's")
-    kept = [line for line in lines if not re.match(r"(?i)\s*(set|unset)\s+ngbehavior\b", line)]
-    return "\n".join(kept + ["unset ngbehavior"]) + "\n"
-
-
 def write_deck(folder, deck, header, netlist, lines=()):
-    """A deck from the project, with the header and netlist that signoff gives and lines of its own.
-    A deck with mismatch gets an init of its own in folder/init (unpruned)."""
+    """A deck from the project, with the header and netlist that signoff gives and lines of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     text = deck.read_text() if isinstance(deck, pathlib.Path) else deck
     title, body = text.split("\n", 1)
     text = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *lines, body])
     (folder / "run.sp").write_text(linked(inlined(text), folder))
-    init = folder / "init" / ".spiceinit"
-    init.unlink(missing_ok=True)
-    if has_mismatch(pathlib.Path(header).read_text()):
-        init.parent.mkdir(exist_ok=True)
-        init.write_text(unpruned((pathlib.Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text()))
 
 
 def failure(log, returncode):
@@ -89,10 +61,8 @@ def simulate(folders):
     try:
         for folder in folders:
             with open(folder / "run.log", "w") as log:
-                init = folder / "init"
-                environment = os.environ | {"SPICE_USERINIT_DIR": str(init)} if (init / ".spiceinit").is_file() else None
                 running[folder] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                   stderr=subprocess.STDOUT, env=environment)
+                                                   stderr=subprocess.STDOUT)
         while running:
             for folder, process in list(running.items()):
                 if process.poll() is None:

@@ -10,8 +10,6 @@ acodes [code7 code6 code5 code4 code3 code2 code1 code0] step_codes
 * only the drawn cell's extraction has the driver's inner nets flat (xdriver_gp_pulse_b), so a
 * run on the schematic msb_cell stops here with no such vector
 .control
-* a second reading, before the saves, lays the devices out together in memory (signoff/bhadac.toml)
-reset
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) v(clk) v(xcore.xmsb0.xdriver_gp_pulse_b)
