@@ -274,20 +274,17 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        because its kick reaches the common-source node through the cascode after the CKB coupling.
      - The cancellation capacitor goes to VLOW.
    * - whole-circuit benches
-     - Every run of the core spent 55 to 60 s before its first time point: for each MOSFET line
-       ngspice walked every binned model card of the circuit, once while expanding the subcircuits
-       and again while binning, a time that grows with the square of the kit devices (the core's
-       1,446; rusage, 2026-12-21).
-     - ngspice's spe mode keeps, of each kit device's 40 to 48 binned cards, the one that its w and
-       l fall in: 4 s for the core, and the same drain currents to 11 digits for all 52 sizes of
-       the core.
-   * - static bench
-     - In spe mode the unused model cards no longer draw random numbers, so each mismatch sample
-       fell on other draws of its seed.
-     - Runs with mismatch (the static samples, the model's unit and delay runs) read the kit's
-       models whole (bench/runs.py, bench/static_run.py), which keeps every sample's draws.
+     - Every run of the core spent 20 to 60 s, by the load on the machine, before its first time
+       point: for each MOSFET line ngspice walks every binned model card of the circuit, once while
+       expanding the subcircuits and again while binning, a time that grows with the square of the
+       kit devices (the core's 1,446; rusage, 2026-12-21).
+     - Tried and not used: ngspice's spe mode keeps, of each kit device's 40 to 48 binned cards,
+       the one that its w and l fall in, and read the core in 4 s. It puts a device on a bin edge
+       (542 of the core's) in the upper bin where ngspice takes the lower; the kit joins the two at
+       tt and 27 C, to 11 digits of drain current, but not at its extremes, where they differ by up
+       to 4 %, and the unused cards stop drawing random numbers, so the mismatch samples fall on
+       other draws. It would change the models of the corners, so the expansion stays.
    * - whole-circuit benches
-     - After the pruned reading the step's transient took 183 s of CPU against 132 s before, as
-       the devices were laid out in the holes that the pruning left on the heap.
-     - The whole-circuit decks without mismatch read the circuit a second time (reset) before
-       anything else, which put the step's transient back at 132 s.
+     - In spe mode the step's transient took 183 s of CPU against 132 s, as the devices were laid
+       out in the holes that the pruned reading left on the heap.
+     - A second reading of the circuit (reset) first put it back at 132 s; spe mode is not used.

@@ -147,14 +147,14 @@ sign-off in build/signoff and names that run.
 | Netgen, KLayout | LVS and the kit's KLayout DRC deck, run by signoff; KLayout's Python module draws doc/msb_cell_layout.png |
 | OpenROAD 26Q2, Yosys 0.69 with read_slang, OpenROAD-flow-scripts under $FLOW_HOME | the decoder's flow on sky130hd (flow/run.py, doc/decoder_timing.rst) |
 
-The configuration turns off ngspice's hs compatibility mode for the project's runs, sets xtrtol to
-7, and turns on its spe mode, which keeps only the bin of each kit device that its size falls in;
-runs with mismatch read the kit's models whole, so that they keep the draws of their seeds, and the
-whole-circuit decks without mismatch read the circuit a second time (signoff/bhadac.toml). With hs
-mode the kit's model parameters took 150 to 200 s to expand for the core and most points of the
-static sweep fell into gmin stepping; XSPICE devices cut trtol to 1 for the whole circuit. The tone
-at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and 61.10 dBc and 5.744 mW
-without (18 minutes); the static sweep at tt gave the same DNL, INL and full scale both ways.
+The configuration turns off ngspice's hs compatibility mode for the project's runs and sets xtrtol
+to 7. With hs mode the kit's model parameters took 150 to 200 s to expand for the core and most points
+of the static sweep fell into gmin stepping; XSPICE devices cut trtol to 1 for the whole circuit. The
+tone at tt read 60.97 dBc and 5.737 mW with hs mode and trtol 1 (28 minutes) and 61.10 dBc and
+5.744 mW without (18 minutes); the static sweep at tt gave the same DNL, INL and full scale both ways.
+ngspice's spe mode, which keeps only the model bin that each kit device's size falls in, would read
+the core in 4 s instead of 20 to 60 s, but it is not used, because it puts a device on a bin edge in
+the other bin, whose model differs at the corners (doc/failures.rst).
 The tone deck limits the time step to 80 ps (doc/failures.rst).
 
 ## Ports
