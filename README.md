@@ -190,10 +190,9 @@ of CK.
 | dac_decoder | rtl/dac_decoder.sv, flow/ | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register; 155 sky130_fd_sc_hd cells after the OpenROAD flow (doc/decoder_timing.rst) |
 | model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
-The benches are plain ngspice decks in bench/, each with its Python post, but for five command
+The benches are plain ngspice decks in bench/, each with its Python post, but for four command
 benches: bench/tone.py runs its deck twice side by side with the model's block decks and then the
-model, bench/static_run.py runs the static deck so that its mismatch samples read the kit's models
-whole, bench/model.py runs the model's block decks and then the model, bench/decoder.py compiles
+model, bench/model.py runs the model's block decks and then the model, bench/decoder.py compiles
 and runs two SystemVerilog testbenches in Icarus, and flow/run.py runs the OpenROAD flow. The
 whole-circuit benches (convert, tone, step) run the decoder as RTL in d_cosim with
 Icarus, clocked by CK (bench/harness.sp). Its even outputs reach the cells at the routed decoder's
