@@ -145,10 +145,8 @@ the clock feedthrough, power-down and the 10-bit extension).
        Whole CI runs with the extracted cell took 41.7 to 48.0 minutes before the unit sources
        were merged and the draws shared out, and 38.6 and 38.1 minutes after (commits dfe1506
        and 68780ab, 2026-12-21), with 211 CPU-minutes (107 minutes on two cores). One tone bench
-       now plays the quiet and the noisy tone side by side with the model, ngspice's spe mode keeps
-       one model bin of each kit device, and the core decks without mismatch read the circuit a
-       second time: the run of commit 97fa4bd took 12.5 minutes on eight cores with 73.4
-       CPU-minutes, and TWO_CORE_RUN.
+       now plays the quiet and the noisy tone side by side with the model: the run of commit
+       0521f66 took 12.7 minutes on eight cores with 85.0 CPU-minutes, and TWO_CORE_RUN.
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as
@@ -222,8 +220,8 @@ the clock feedthrough, power-down and the 10-bit extension).
        23 ps later, because the clock's feedthrough had cancelled part of the 7 to 8 overshoot,
        and power 9 uW more, which the cancellation capacitor draws. CK's delays stay within
        0.2 ps of their values before (clock_delay bench).
-     - step bench's ck_step_lsb, 0.109, 0.114 and 0.141 LSB, and the settle row, 0.902, 0.973
-       and 0.894 ns, at tt, slow_cold and fast_hot (CI run of commit 97fa4bd, 2026-12-21)
+     - step bench's ck_step_lsb, 0.109, 0.115 and 0.141 LSB, and the settle row, 0.902, 0.973
+       and 0.895 ns, at tt, slow_cold and fast_hot (CI run of commit 0521f66, 2026-12-21)
    * - A3
      - Mirrored pairs carry the same bowl error, and taken nearest first they add up: with a 1 %
        bowl, 0.29 LSB of INL and HD2 of the 47.02 MHz tone near -58.7 dBc.

@@ -254,7 +254,7 @@ extracted output wiring and switch drains of the array.
      - 0.0895
      - 56.7
 
-In the CI run of commit 97fa4bd (2026-12-21), with the clock buffer's supply filter and the CKB
+In the CI run of commit 0521f66 (2026-12-21), with the clock buffer's supply filter and the CKB
 cancellation capacitor in the core, the tone bench printed the following.
 
 .. list-table::
@@ -265,18 +265,18 @@ cancellation capacitor in the core, the tone bench printed the following.
      - slow_cold
      - fast_hot
    * - transistors
-     - -68.21, 45
-     - -72.03, 45
-     - -67.31, 45
+     - -68.20, 45
+     - -71.88, 45
+     - -67.82, 45
    * - model, nominal parameters of the corner
      - -90.41, 49
-     - -92.40, 49
-     - -85.86, 17
+     - -92.33, 49
+     - -85.97, 17
 
 Results
 -------
 
-From the CI run of 2026-12-21 on a clean clone of commit 97fa4bd (``signoff run
+From the CI run of 2026-12-21 on a clean clone of commit 0521f66 (``signoff run
 signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner. Currents are per cell at
 0 V, conductances per cell, delays from the falling CK edge at the cell to the differential output
 current crossing halfway, averaged over both directions, and the SFDR figures are of the 47.02 MHz
@@ -295,16 +295,16 @@ tone.
      - 70.070
    * - lsb cell current (uA)
      - 7.9866
-     - 7.2365
-     - 8.8069
+     - 7.2369
+     - 8.8062
    * - msb cell conductance on and off (nS)
      - 62.99 and 0.887
-     - 42.74 and 0.073
-     - 131.3 and 8.83
+     - 43.05 and 0.071
+     - 131.3 and 8.87
    * - lsb cell conductance on and off (nS)
      - 3.605 and 0.0019
-     - 2.827 and 0.0011
-     - 5.069 and 0.0141
+     - 2.916 and 0.0011
+     - 4.948 and 0.0141
    * - load (ohm)
      - 99.90
      - 110.55
@@ -312,7 +312,7 @@ tone.
    * - msb and lsb delay (ps)
      - 184.3 and 193.5
      - 238.8 and 241.5
-     - 147.2 and 154.2
+     - 147.5 and 154.1
    * - steps until every edge has settled
      - 5
      - 5
@@ -335,8 +335,8 @@ tone.
      - 68.63
    * - SFDR, worst of 100 draws, model_sfdr_47 (dBc)
      - 60.67
-     - 59.54
-     - 62.12
+     - 59.60
+     - 62.03
 
 The worst draw at tt of an earlier run (commit dfe1506), played again from its parameter file in
 the model testbench, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal currents

@@ -26,7 +26,7 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 97fa4bd, which runs
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 0521f66, which runs
 `signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
 of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
 in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
@@ -42,15 +42,15 @@ corner and the figures that no row judges.
 | dnl, static, 10 samples | < 0.5 LSB | 0.131 | 0.138 | 0.140 | transistors, extracted msb_cell in the core | met |
 | inl, static, 10 samples | < 0.8 LSB | 0.212 | 0.260 | 0.186 | transistors, extracted msb_cell in the core | met |
 | full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell in the core | met |
-| conversion, convert | <= 1 LSB | 0.280 | 0.259 | 0.302 | transistors, extracted msb_cell in the core | met |
-| sfdr_23, tone | >= 45 dBc | 60.72 | 60.96 | 60.97 | extracted msb_cell in the core | met |
-| supply_spur, tone | <= -50 dBFS | -61.94 | -56.94 | -64.19 | transistors, extracted msb_cell in the core | met |
-| settle, step | <= 4 ns | 0.902 | 0.973 | 0.894 | extracted msb_cell in the core | met |
+| conversion, convert | <= 1 LSB | 0.280 | 0.260 | 0.301 | transistors, extracted msb_cell in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.72 | 60.84 | 60.95 | extracted msb_cell in the core | met |
+| supply_spur, tone | <= -50 dBFS | -61.94 | -56.67 | -63.89 | transistors, extracted msb_cell in the core | met |
+| settle, step | <= 4 ns | 0.902 | 0.973 | 0.895 | extracted msb_cell in the core | met |
 | power, tone | <= 12 mW | 5.967 | | | transistors, extracted msb_cell in the core | met |
-| loop_margin, loop | >= 60 deg | 86.32 | 86.50 | 86.40 | transistors, extracted msb_cell in the core | met |
+| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | transistors, extracted msb_cell in the core | met |
 | startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | transistors, extracted msb_cell in the core | met |
-| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.67 | 59.54 | 62.12 | model | met |
-| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.67 | 59.54 | 62.12 | model | met |
+| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.67 | 59.60 | 62.03 | model | met |
+| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.67 | 59.60 | 62.03 | model | met |
 | agreement, tone | <= 3 dB | 0.27 | | | model and extracted msb_cell in the core | met |
 | decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
 | decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
@@ -68,22 +68,22 @@ The model's 47.02 MHz tone reads 68.63 dBc with the nominal cells at every corne
 The worst draw is set by its unit currents: the worst draw at tt of an earlier run, played again
 from its parameter file, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal
 currents and its own skews (model testbench in Icarus, 2026-12-21). The model and the transistors
-put their largest spur of the 23.44 MHz tone in the same bin, 49, at tt and slow_cold; at fast_hot
+put their largest spur of the 23.44 MHz tone in the same bin, 49, at tt; at slow_cold and fast_hot
 the transistors' is bin 29.
 
 The SFDR of the 23.44 MHz tone is set by quantization. The circuit's own error of that tone, what
-is left of the output's period averages after a fit on the code and the code before, read -68.21,
--72.03 and -67.31 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
-bin 45, where the model read -90.41, -92.40 and -85.86 dBc. The model leaves out the charge of the
+is left of the output's period averages after a fit on the code and the code before, read -68.20,
+-71.88 and -67.82 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
+bin 45, where the model read -90.41, -92.33 and -85.97 dBc. The model leaves out the charge of the
 common-source nodes as VLOW is kicked by the cells that switch and as the output levels move them,
 and the output node's capacitance against its voltage (doc/model.rst, Own error); at 8 bits
 quantization hides them, and at 10 bits it would not.
 
 Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.062 mW and
 7.057 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
-327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.48, 2.37 and 2.65 LSB from its
-final level, with a net glitch area of 0.782, 0.368 and 0.912 LSB ns, and in the hold of code 8
-each rising CLK edge stepped the output by at most 0.109, 0.114 and 0.141 LSB (ck_step_lsb). With the 100 us ramp the
+327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.48, 2.37 and 2.66 LSB from its
+final level, with a net glitch area of 0.782, 0.361 and 0.911 LSB ns, and in the hold of code 8
+each rising CLK edge stepped the output by at most 0.109, 0.115 and 0.141 LSB (ck_step_lsb). With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
@@ -107,7 +107,7 @@ Four planted faults are caught on every run, each a patch that signoff applies t
 | fault | slip | caught by, in the same run |
 |---|---|---|
 | tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, 2.2502 mA at tt |
-| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.18 to 43.94 dBc at the three corners |
+| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.13 to 43.95 dBc at the three corners |
 | tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn cell |
 | tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, 12,294 failed checks |
 
