@@ -181,7 +181,7 @@ of CK.
 | block | file | MOSFETs | what it does |
 |---|---|---|---|
 | dac_bias | spice/dac_bias.sp | 40 | error amplifier (lvt input pair, n-well on the tail) forces VREF across RSET = 9.375 kohm (res_high_po) through a replica of one MSB cell with its switch on VLOW, and drives VBP; VBC from a resistor drop and a cascode replica; VLOW and VOFF from switch replicas through followers; start-up that lets go at 10 % of the replica current |
-| clock_buffer | spice/clock_buffer.sp | 19 | inverter tree for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair, fed from AVDD through 4 ohm of res_high_po with a 200 pF gate capacitor that supplies the charge of each edge |
+| clock_buffer | spice/clock_buffer.sp | 19 | inverter tree for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair, fed from AVDD through 4 ohm of res_high_po with a 200 pF gate capacitor (about 24,000 um2 of nfet_01v8 gate) that supplies the charge of each edge |
 | cell_latch | spice/cell_latch.sp | 12 | static latch on DVDD, transparent while CK is low: pass gates into a cross-coupled pair that gives Q and QB |
 | switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
 | msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn and extracted (doc/msb_cell_layout.rst) |
@@ -243,56 +243,44 @@ reference manual for users of the IP.
 
 ## Cost
 
-Whole CI runs of commit 97fa4bd on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME
-under `/usr/bin/time -v`, whose user and system time sum over every process of the run. Both ended
-SIGNOFF PASS on both configurations with the same figures.
+Whole CI runs on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under
+`/usr/bin/time -v`, whose user and system time sum over every process of the run. Every run ended
+SIGNOFF PASS on both configurations.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
-| eight cores | 12.5 minutes (753 s) | 73.4 minutes (4,401 s) |
-| two cores, `taskset -c 0,1 bash .ci/run` | TWO_CORE_WALL | TWO_CORE_CPU |
+| commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
+| commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | TWO_CORE_WALL | TWO_CORE_CPU |
+| commit 8d69f9f, eight cores, before this work | 35.1 minutes (2,106 s) | |
+| commit 8d69f9f, two cores | 106.8 minutes (6,409 s) | 211 minutes |
 
-The review's run of commit 8d69f9f took 35.1 minutes (2,106 s) on eight cores and 106.8 minutes
-(6,409 s) on two, with 211 CPU-minutes. Three changes, in the order made, brought it down; the
-whole run was measured before the first and after the last, not between them.
+The same ngspice run takes up to about twice the CPU time when the other cores are busy, because
+it is bound by memory, so a run on eight cores counts more CPU than the same run on two. One change
+cut the time: the tone bench plays the quiet and the noisy tone side by side with the model's block
+runs and the model, in place of the tone, supply and agreement benches, which saves a third tone run
+at each corner and the agreement bench's own transistor tone. The clock buffer's supply filter and
+the CKB cancellation capacitor left the step at tt at the same 5,273 time points. The whole run was
+measured before and after both, not between them.
 
-| change | what it saves |
-|---|---|
-| one tone bench: the quiet and the noisy tone side by side, the model's block runs beside them and the model on the same codes, in place of the tone, supply and agreement benches | a third tone run at each corner and the agreement bench's own transistor tone in four parts; the tone bench at tt took 22.3 CPU-minutes (1,339 s, commit 868edd5) |
-| the clock buffer's supply filter and the CKB cancellation capacitor | nothing; the step at tt kept its 5,273 time points |
-| ngspice's spe mode, which keeps one of the 40 to 48 binned model cards of each kit device, and a second reading of the circuit (reset) in the whole-circuit decks without mismatch | expansion and parsing of the core fell from 55 to 60 s to about 5 s a run (signoff/bhadac.toml); the tone bench at tt took 10.2 CPU-minutes |
-
-Each change was run with its figures before and after: the spe mode and the second reading left
-the step at tt, slow_cold and fast_hot within 1 ps, 0.01 LSB and 0.01 LSB ns of the runs before it
-(0.902, 0.973 and 0.894 ns; ck_step_lsb 0.109, 0.114 and 0.141), the tone at tt within 0.01 dB
-and 0.001 mW (60.72 dBc, 5.967 mW), and the static run at tt without mismatch at the same DNL, INL
-and full scale (0.020 LSB, 0.0193 LSB, 2.0306 mA). The tone deck of 700 ns takes 17,246 time points,
-2,430 of them rejected for truncation error, and 66,304 Newton iterations, 3.8 a point; 73 % of
-its transient goes into evaluating the devices and 13 % into factoring (ngspice's rusage at tt,
-2026-12-21). The mismatch samples read the kit's models whole, because in spe mode the unused cards
-no longer draw random numbers, and each sample would fall on other draws of its seed; the samples of
-this run differ from those of the review's run because the clock buffer's new devices come before
-the cells in the draw.
+Where one run of the core spends its time, from ngspice's rusage in a copy of the step deck at tt
+on an otherwise idle machine (2026-12-21): 0.3 s reading the files, 21.3 s expanding the
+subcircuits and parameters, of which 8.5 s parsing and binning, and 68.3 s in the transient, of
+which 48.7 s evaluating devices and 8.8 s factoring. The expansion grows with the square of the kit
+devices (1.66, 6.21, 16.6 and 75.4 s for 200, 400, 800 and 1,600 pfet_01v8), because for each
+MOSFET line ngspice walks every model card of the circuit, and each kit device brings 40 to 48
+binned cards. ngspice's spe mode, which keeps only the card that a device's size falls in, read the
+core in 3.4 s and is not used: it puts 542 of the core's 1,436 kit transistors, which lie on a bin
+edge, in the other bin, whose model differs by up to 4 % of drain current at ss and -40 C, and
+moved the corner figures by up to 2 ps and 0.10 dB (doc/failures.rst). The tone deck's 700 ns take
+17,246 time points, 2,430 of them rejected for truncation error, and 66,304 Newton iterations, 3.8
+a point; about 45 % of the points are at the 80 ps limit, and the clock's corners and the decoder's
+outputs restart the step at 6 to 8 ps in every period. Tried and not used besides: gear
+integration (24,594 points and 0.15 dB on the tone), itl2 of 100 or 400 (no time saved), and the
+core written out flat (37.0 s of expansion against 21.3 s).
 
 The CPU time of each bench is that of one `signoff sim signoff/bhadac.toml BENCH --corner tt`
 under /usr/bin/time, one bench at a time on six cores (taskset -c 2-7) while the two-core CI run
 held the other two, on 2026-12-21; the static bench's mismatch sample is the difference between a
 run with two samples and one without.
 
-| bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run |
-|---|---|---|---|
-| static | 31: 10 mismatch samples at each corner, and tt alone | 0.6 minutes (36 s) without mismatch, 0.6 minutes a sample | 0.6 minutes |
-| tone | 3, each two ngspice tone runs, the model's two block runs and the model | 10.2 minutes (609 s) | 5.2 minutes |
-| convert | 3 | 1.5 minutes (90 s) | 1.5 minutes |
-| step | 3 | 1.4 minutes (82 s) | 1.4 minutes |
-| model | 3, block runs side by side, then 100 model runs four at a time | 1.1 minutes (65 s) | 0.5 minutes |
-| startup | 3, with the 1 us and the 100 us ramp | 0.8 minutes (46 s) for both ramps | 0.6 minutes |
-| loop | 3 | 0.1 minutes (8 s) | 0.1 minutes |
-| decoder | 1 | 0.1 minutes (4.5 s) | 0.1 minutes |
-| flow | 1 | 1.5 minutes (90 s) | 1.5 minutes |
-| switching (signoff/msb_cell.toml) | 3 | 0.1 minutes (7 s) | 0.1 minutes |
-| planted faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column, switch_well_avdd (LVS) | 6 | as their benches | 1.0 minute for those of signoff/bhadac.toml, side by side in the eight-core run |
-
-These add up to about 72 CPU-minutes for a whole run, with the build and the tests, against the
-73.4 measured. In the eight-core run signoff started the static samples and the tone runs first,
-and the tone bench, 5.2 minutes of wall time alone, set the end of the benches.
+BENCH_TABLE
