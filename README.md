@@ -283,4 +283,20 @@ under /usr/bin/time, one bench at a time on six cores (taskset -c 2-7) while the
 held the other two, on 2026-12-21; the static bench's mismatch sample is the difference between a
 run with two samples and one without.
 
-BENCH_TABLE
+| bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run |
+|---|---|---|---|
+| static | 31: 10 mismatch samples at each corner, and tt alone | 0.75 minutes (45 s) without mismatch, about 0.6 minutes a sample | 0.75 minutes |
+| tone | 3, each two ngspice tone runs, the model's two block runs and the model | 9.8 minutes (591 s) | 5.2 minutes |
+| convert | 3 | 1.6 minutes (96 s) | 1.6 minutes |
+| step | 3 | 1.6 minutes (97 s) | 1.6 minutes |
+| model | 3, block runs side by side, then 100 model runs four at a time | 1.1 minutes (66 s) | 0.5 minutes |
+| startup | 3, with the 1 us and the 100 us ramp | 1.05 minutes (63 s) for both ramps | 0.8 minutes |
+| loop | 3 | 0.25 minutes (15 s) | 0.25 minutes |
+| decoder | 1 | 0.07 minutes (4.3 s) | 0.06 minutes |
+| flow | 1 | 1.4 minutes (82 s) | 1.35 minutes |
+| switching (signoff/msb_cell.toml) | 3 | 0.1 minutes (6 s) | 0.1 minutes |
+| planted faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column, switch_well_avdd (LVS) | 6 | as their benches | about 1 minute for those of signoff/bhadac.toml, side by side in the eight-core run |
+
+These add up to about 79 CPU-minutes for a whole run with the build and the tests, against the
+85.0 measured on eight cores. In the eight-core run signoff started the static samples and the
+tone runs first, and the tone bench, 5.2 minutes of wall time alone, set the end of the benches.
