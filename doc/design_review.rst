@@ -217,7 +217,7 @@ the clock feedthrough, power-down and the 10-bit extension).
        couples from CKB into its common-source node, until the redraw shields that net. The step
        followed the code (0.44, 0.02 and -0.45 LSB at codes 8, 128 and 247 at tt), so it was
        distortion as well as a clock tone. Two rows lost a little margin: settle reads 17 to
-       23 ps later, because the clock's feedthrough had cancelled part of the 7 to 8 overshoot,
+       24 ps later, because the clock's feedthrough had cancelled part of the 7 to 8 overshoot,
        and power 9 uW more, which the cancellation capacitor draws. CK's delays stay within
        0.2 ps of their values before (clock_delay bench).
      - step bench's ck_step_lsb, 0.109, 0.115 and 0.141 LSB, and the settle row, 0.902, 0.973

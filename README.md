@@ -83,7 +83,12 @@ Figures that no row judges, from the same run: the power at slow_cold and fast_h
 7.057 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
 327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.48, 2.37 and 2.66 LSB from its
 final level, with a net glitch area of 0.782, 0.361 and 0.911 LSB ns, and in the hold of code 8
-each rising CLK edge stepped the output by at most 0.109, 0.115 and 0.141 LSB (ck_step_lsb). With the 100 us ramp the
+each rising CLK edge stepped the output by at most 0.109, 0.115 and 0.141 LSB (ck_step_lsb). It
+stepped it by 0.444, 0.357 and 0.464 LSB before the clock buffer got its own supply filter and the
+core its CKB cancellation capacitor; that step followed the code, and the settle row's 0.5 LSB band
+no longer sits on it. Two rows lost a little margin with them: settle reads 17 to 24 ps later,
+because the clock's feedthrough had cancelled part of the 7 to 8 overshoot, and power 9 uW more
+(doc/design_review.rst, A2). With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
