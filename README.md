@@ -118,8 +118,9 @@ Four planted faults are caught on every run, each a patch that signoff applies t
 
 What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
 crossings and the drawn cell miss, which no row of the specification reads, one item on the sign-off
-tool itself, and the blocks and modes not built yet (msb_cell redrawn for abutment, lsb_cells and
-cell_array with their rows, power-down and the 10-bit extension).
+tool itself, the margin that the cut of the clock step took from settle and power, and the blocks
+and modes not built yet (msb_cell redrawn for abutment, lsb_cells and cell_array with their rows,
+power-down and the 10-bit extension).
 
 ## Set-up
 
