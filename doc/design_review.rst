@@ -146,7 +146,8 @@ the clock feedthrough, power-down and the 10-bit extension).
        were merged and the draws shared out, and 38.6 and 38.1 minutes after (commits dfe1506
        and 68780ab, 2026-12-21), with 211 CPU-minutes (107 minutes on two cores). One tone bench
        now plays the quiet and the noisy tone side by side with the model: the run of commit
-       0521f66 took 12.7 minutes on eight cores with 85.0 CPU-minutes, and TWO_CORE_RUN.
+       0521f66 took 12.7 minutes on eight cores with 85.0 CPU-minutes, and 39.9 minutes on two cores
+       (taskset -c 0,1) with 77.8 CPU-minutes.
      - CI time recorded in the README
    * - extracted-cell rows
      - The tone and step decks included spice/msb_cell.sp, so sfdr_23 and settle passed as

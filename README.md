@@ -251,13 +251,14 @@ reference manual for users of the IP.
 
 Whole CI runs on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under
 `/usr/bin/time -v`, whose user and system time sum over every process of the run. Every run ended
-SIGNOFF PASS on both configurations.
+SIGNOFF PASS on both configurations, and the two runs of commits 0521f66 and 4046de8 printed the
+same figures.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
-| commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | TWO_CORE_WALL | TWO_CORE_CPU |
-| commit 8d69f9f, eight cores, before this work | 35.1 minutes (2,106 s) | |
+| commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | 39.9 minutes (2,394 s) | 77.8 minutes (4,667 s) |
+| commit 8d69f9f, eight cores, before the tone bench | 35.1 minutes (2,106 s) | |
 | commit 8d69f9f, two cores | 106.8 minutes (6,409 s) | 211 minutes |
 
 The same ngspice run takes up to about twice the CPU time when the other cores are busy, because
