@@ -156,6 +156,8 @@ def played(sequence, lead_in=codes.LEAD_IN, after=4):
     """The sequence with the record's first codes played again after it. The model's output is
     read between its samples, so the record's last period takes in a little of the next code,
     which must be the one that the repeated tone would play."""
+    if len(sequence) < lead_in + after:
+        raise MeasurementError(f"{len(sequence)} codes hold no record of {after} codes after a lead-in of {lead_in}")
     return list(sequence) + list(sequence[lead_in:lead_in + after])
 
 

@@ -220,7 +220,7 @@ the clock feedthrough, power-down and the 10-bit extension).
        distortion as well as a clock tone. Two rows lost a little margin: settle reads 17 to
        24 ps later, because the clock's feedthrough had cancelled part of the 7 to 8 overshoot,
        and power 9 uW more, which the cancellation capacitor draws. CK's delays stay within
-       0.2 ps of their values before (clock_delay bench).
+       0.2 ps of their values before (clock_delay bench, 2026-12-21).
      - step bench's ck_step_lsb, 0.109, 0.115 and 0.141 LSB, and the settle row, 0.902, 0.973
        and 0.895 ns, at tt, slow_cold and fast_hot (CI run of commit 0521f66, 2026-12-21)
    * - A3
@@ -247,6 +247,20 @@ the clock feedthrough, power-down and the 10-bit extension).
        model is relied on.
      - not built yet: loop and startup rows of the 10-bit configuration (signoff/pending,
        ten_bit)
+   * - clock Elmore delay
+     - A hand-computed Elmore delay of the array's CK and CKB lines of at most 5 ps passes by
+       construction (about 2 ps).
+     - minor
+     - The arrival differences between the rows and between CK and CKB are recorded beside the
+       drawn array, not judged.
+     - not built yet: hand calculation of the drawn cell_array (signoff/pending, cell_array)
+   * - net feedthrough charge
+     - Through a holding latch the data feedthrough is a pulse of both signs, so its net charge
+       reads near zero by construction.
+     - minor
+     - The feedthrough row takes the absolute area of the departure over a period.
+     - not built yet: feedthrough row of signoff/cell_array.limits.toml (signoff/pending,
+       cell_array:spec:feedthrough)
 
 Design-time runs
 ----------------

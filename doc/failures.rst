@@ -277,7 +277,7 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - Every run of the core spent 20 to 60 s, by the load on the machine, before its first time
        point: for each MOSFET line ngspice walks every binned model card of the circuit, once while
        expanding the subcircuits and again while binning, a time that grows with the square of the
-       kit devices (the core's 1,446; rusage, 2026-12-21).
+       kit devices (the core's 1,446; rusage of commit 8d69f9f, 2026-12-21).
      - Tried and not used: ngspice's spe mode keeps, of each kit device's 40 to 48 binned cards,
        the one that its w and l fall in, and read the core in 4 s. It puts a device on a bin edge
        (542 of the core's) in the upper bin where ngspice takes the lower; the kit joins the two at

@@ -233,7 +233,7 @@ extracted output wiring and switch drains of the array.
 .. list-table::
    :header-rows: 1
 
-   * - make common_source_charge, 2026-12-21
+   * - make common_source_charge, commit 8653f5d, 2026-12-21
      - MSB kappa
      - MSB capacitance (fF)
      - LSB kappa

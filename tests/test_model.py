@@ -236,3 +236,5 @@ def test_played_repeats_the_record_after_it():
     sequence = [9, 8, 1, 2, 3, 4, 5, 6, 7, 8, 9]
     assert model.played(sequence, lead_in=2, after=3) == sequence + [1, 2, 3]
     assert model.played(sequence, lead_in=2, after=3)[:len(sequence)] == sequence
+    with pytest.raises(MeasurementError):
+        model.played([9, 8, 1], lead_in=2, after=3)

@@ -65,7 +65,7 @@ no circuit corner; the flow times its own slow and fast Liberty corners (doc/dec
 
 The model's 47.02 MHz tone reads 68.63 dBc with the nominal cells at every corner and a median of
 68.58 to 68.63 dBc over the draws, so the quantization of the 4096-sample record limits most draws.
-The worst draw is set by its unit currents: the worst draw at tt of an earlier run, played again
+The worst draw is set by its unit currents: the worst draw at tt of the CI run of commit dfe1506, played again
 from its parameter file, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal
 currents and its own skews (model testbench in Icarus, 2026-12-21). The model and the transistors
 put their largest spur of the 23.44 MHz tone in the same bin, 49, at tt; at slow_cold and fast_hot
@@ -270,8 +270,8 @@ at each corner and the agreement bench's own transistor tone. The clock buffer's
 the CKB cancellation capacitor left the step at tt at the same 5,273 time points. The whole run was
 measured before and after both, not between them.
 
-Where one run of the core spends its time, from ngspice's rusage in a copy of the step deck at tt
-on an otherwise idle machine (2026-12-21): 0.3 s reading the files, 21.3 s expanding the
+Where one run of the core spends its time, from ngspice's rusage in a copy of the step deck of
+commit 8d69f9f at tt on an otherwise idle machine (2026-12-21): 0.3 s reading the files, 21.3 s expanding the
 subcircuits and parameters, of which 8.5 s parsing and binning, and 68.3 s in the transient, of
 which 48.7 s evaluating devices and 8.8 s factoring. The expansion grows with the square of the kit
 devices (1.66, 6.21, 16.6 and 75.4 s for 200, 400, 800 and 1,600 pfet_01v8), because for each
@@ -279,11 +279,11 @@ MOSFET line ngspice walks every model card of the circuit, and each kit device b
 binned cards. ngspice's spe mode, which keeps only the card that a device's size falls in, read the
 core in 3.4 s and is not used: it puts 542 of the core's 1,436 kit transistors, which lie on a bin
 edge, in the other bin, whose model differs by up to 4 % of drain current at ss and -40 C, and
-moved the corner figures by up to 2 ps and 0.10 dB (doc/failures.rst). The tone deck's 700 ns take
-17,246 time points, 2,430 of them rejected for truncation error, and 66,304 Newton iterations, 3.8
+moved the corner figures by up to 2 ps and 0.10 dB (doc/failures.rst). The tone deck's 700 ns (commit
+8d69f9f, tt) take 17,246 time points, 2,430 of them rejected for truncation error, and 66,304 Newton iterations, 3.8
 a point; about 45 % of the points are at the 80 ps limit, and the clock's corners and the decoder's
 outputs restart the step at 6 to 8 ps in every period. Tried and not used besides: gear
-integration (24,594 points and 0.15 dB on the tone), itl2 of 100 or 400 (no time saved), and the
+integration (24,594 points, and 0.12 dB and 0.015 mW on the tone), itl2 of 100 or 400 (no time saved), and the
 core written out flat (37.0 s of expansion against 21.3 s).
 
 The CPU time of each bench is that of one `signoff sim signoff/bhadac.toml BENCH --corner tt`
