@@ -251,14 +251,15 @@ reference manual for users of the IP.
 
 Whole CI runs on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under
 `/usr/bin/time -v`, whose user and system time sum over every process of the run. Every run ended
-SIGNOFF PASS on both configurations, and the runs of commits 0521f66, 4046de8 and 44b05b4 printed
-the same figures.
+SIGNOFF PASS on both configurations, and the runs of commits 0521f66, 4046de8, 44b05b4 and 4bc00ab
+printed the same figures.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
 | commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | 39.9 minutes (2,394 s) | 77.8 minutes (4,667 s) |
 | commit 44b05b4 (4046de8 and commits of the README, the documents and signoff/pending), eight cores | 10.8 minutes (645 s) | 74.0 minutes (4,437 s) |
+| commit 4bc00ab (44b05b4 with the model's check of a short code sequence and documents), eight cores, the last run | 11.7 minutes (702 s) | 83.0 minutes (4,977 s) |
 | commit 8d69f9f, eight cores, before the tone bench | 35.1 minutes (2,106 s) | |
 | commit 8d69f9f, two cores | 106.8 minutes (6,409 s) | 211 minutes |
 
