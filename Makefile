@@ -105,7 +105,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/msb_cell.gds
 
-$(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl
+LAYOUT_PARTS := layout/paint.tcl layout/bottom.tcl layout/unit_group.tcl layout/column.tcl
+
+$(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl $(LAYOUT_PARTS)
 	mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msb_cell.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
@@ -118,6 +120,12 @@ $(BUILD)/extracted/msb_cell_active.spice: $(BUILD)/layout/msb_cell.gds layout/ac
 
 # picture of the drawn cell; PYTHON_EXE is a python with the klayout module
 PYTHON_EXE ?= python3
+
+# test placement of two msb_cell edge to edge, into build/ only: drc and lvs against two instances
+.PHONY: pair
+pair: layout
+	$(PYTHON_EXE) layout/pair.py $(BUILD)/layout/msb_cell.gds msb_cell $(BUILD)/layout/msb_cell_pair.gds
+	signoff run tests/cases/msb_cell_pair.toml --only drc,lvs
 
 layout_png: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/msb_cell.gds doc/msb_cell_layout.png

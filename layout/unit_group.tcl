@@ -1,0 +1,40 @@
+# the unit group: 4 rows of 6 devices of w 5 um and l 2 um on the ring pitch, where the
+# rings of neighbours coincide; the places in rows 1-2 and columns 1-4 named in units are
+# unit sources, every other place a dummy with gate, source and drain on avdd. Sourced after
+# bottom.tcl, with units a list of {row col} places. Each unit's drain is its strip nearer
+# the axis, with two vias to metal2 at its foot; the caller wires the drains.
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 6} {incr col} {
+        set x [= {($col - 2.5) * $px}]
+        set y [= {$row * $py}]
+        set unit [expr {[lsearch -exact $units [list $row $col]] >= 0}]
+        set name [expr {$unit ? "unit$row$col" : "dummy$row$col"}]
+        dev $name pfet_01v8 5 2 $x $y both
+        if {!$unit} {
+            foreach dx {-1 1} {
+                foreach dy {-1 1} {
+                    r metal1 [= {$x + $dx*1.26}] [= {$y + $dy*2.4}] [= {$x + $dx*0.9}] [= {$y + $dy*2.935}]
+                }
+            }
+        }
+        # sources on the outer strips to the avdd row line, drains on the inner strips
+        set outer [expr {$x < 0 ? -1.145 : 1.145}]
+        via1 [= {$x + $outer}] [= {$y + 0.95}]
+        via1 [= {$x + $outer}] [= {$y + 1.45}]
+        if {$unit} {
+            via1 [= {$x - $outer}] [= {$y - 0.95}]
+            via1 [= {$x - $outer}] [= {$y - 1.45}]
+        }
+    }
+}
+
+# the ring sides of the group to the avdd metal1, and the group's n-well out to the edges,
+# where a neighbour's joins it
+foreach x [list [= {-$ring_x}] $ring_x] {
+    for {set y [= {$ring_b + 0.8}]} {$y < $ring_t} {set y [= {$y + 1.665}]} { mcon $x $y }
+}
+r nwell [= {-$edge}] [= {$ring_b - 0.265}] $edge [= {$ring_t + 0.265}]
+
+# vbp, the gate bar between the two unit rows, on the track
+r metal1 [= {-1.5*$px - 0.98}] [= {$py + 2.705}] [= {1.5*$px + 0.98}] [= {2*$py - 2.705}]
+foreach x [list [= {-1.5*$px}] [= {-0.5*$px}] [= {0.5*$px}] [= {1.5*$px}]] { via1 $x [= {1.5*$py}] }
