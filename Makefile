@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: tone
 
-build: $(VENV)/ready rtl vectors layout $(BUILD)/extracted/msb_cell_active.spice
+build: $(VENV)/ready rtl vectors layout $(foreach cell,$(DRAWN),$(BUILD)/extracted/$(cell)_active.spice)
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -72,7 +72,7 @@ $(CROSSING_RUNS): crossings-%: build
 	rm -f $(BUILD)/crossings/$*.time
 	@cat $(BUILD)/crossings/$*.txt
 
-test: build pytest signoff
+test: build pytest pair centroid signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
@@ -99,24 +99,24 @@ datasheet: $(VENV)/ready
 clean:
 	rm -rf $(BUILD)
 
-# msb_cell layout from the kit's device generators; magic reads the script and exits
+# drawn cells from the kit's device generators; magic reads each script and exits
 .PHONY: layout layout_png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-layout: $(BUILD)/layout/msb_cell.gds
-
+DRAWN := msb_cell lsb_cells
 LAYOUT_PARTS := layout/paint.tcl layout/bottom.tcl layout/unit_group.tcl layout/column.tcl
 
-$(BUILD)/layout/msb_cell.gds: layout/msb_cell.tcl $(LAYOUT_PARTS)
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msb_cell.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
-	test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+	test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 
-# the extraction that the whole-circuit benches simulate, without the shorted dummies
-$(BUILD)/extracted/msb_cell_active.spice: $(BUILD)/layout/msb_cell.gds layout/active_netlist.py
-	signoff extract signoff/msb_cell.toml msb_cell
-	python3 layout/active_netlist.py $(BUILD)/extracted/msb_cell.spice $@
+# the extractions that the whole-circuit benches simulate, without the shorted dummies
+$(BUILD)/extracted/%_active.spice: $(BUILD)/layout/%.gds layout/active_netlist.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/active_netlist.py $(BUILD)/extracted/$*.spice $@ --cell $*
 
 # picture of the drawn cell; PYTHON_EXE is a python with the klayout module
 PYTHON_EXE ?= python3
@@ -127,5 +127,10 @@ pair: layout
 	$(PYTHON_EXE) layout/pair.py $(BUILD)/layout/msb_cell.gds msb_cell $(BUILD)/layout/msb_cell_pair.gds
 	signoff run tests/cases/msb_cell_pair.toml --only drc,lvs
 
+# the centroid order of lsb_cells' unit group, read from its extraction
+.PHONY: centroid
+centroid: layout
+	python3 layout/centroid.py $(BUILD)/layout/lsb_cells.gds
+
 layout_png: layout
-	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/msb_cell.gds doc/msb_cell_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -18,7 +18,16 @@ LAYERS = [
     (71, 20, "metal4", 0xec407a, 0x880e4f, 12),
 ]
 NOTES = (1000, 0)
-WIDTH, HEIGHT = 800, 800
+HEIGHT = 800
+
+# block names beside each drawn cell, at their heights in um
+TOP = [("latch pfets, DVDD", 46.4), ("latch nfets, VOFF pull-ups", 42.2), ("driver", 39.2),
+       ("switch pair in its own n-well", 31.6), ("cascode", 25.2)]
+NOTES_OF = {
+    "msb_cell": TOP + [("2 x 4 unit sources in a ring", 20.0), ("of dummies, AVDD n-well", 18.6)],
+    "lsb_cells": [(text, y) for text, y in TOP if y > 30] + [("cascodes, hold capacitors", 26.6),
+                  ("7 unit sources and a dummy", 20.0), ("in a ring of dummies, middle column", 18.6)],
+}
 
 
 def note(cell, layout, text, x, y):
@@ -44,16 +53,14 @@ def main():
 
     # block names beside the cell, layer key under them
     x = box.right + 2.0
-    for text, y in [("latch pfets, DVDD", 46.4), ("latch nfets, VOFF pull-ups", 42.2),
-                    ("driver", 39.2), ("switch pair in its own n-well", 31.6), ("cascode", 25.2),
-                    ("2 x 4 unit sources in a ring", 20.0), ("of dummies, AVDD n-well", 18.6)]:
+    for text, y in NOTES_OF[top.name]:
         note(top, layout, text, x, y)
     y = 16.0
     for number, datatype, name, fill, frame, dither in reversed(LAYERS):
         y -= 1.6
         top.shapes(layout.layer(number, datatype)).insert(db.DBox(x, y, x + 1.2, y + 1.2))
         note(top, layout, name, x + 2.0, y + 0.6)
-    note(top, layout, "msb_cell, " + source, box.left, box.bottom - 3.0)
+    note(top, layout, f"{top.name}, " + source, box.left, box.bottom - 3.0)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -77,9 +84,11 @@ def main():
     view.insert_layer(view.end_layers(), node)
     view.max_hier()
 
-    frame = db.DBox(box.left - 1.0, box.bottom - 5.0, box.left - 1.0 + (box.height() + 7.0), box.top + 2.0)
+    # the cell and its notes, 25 um wide, on a frame as tall as the cell and its title
+    frame = db.DBox(box.left - 1.0, box.bottom - 5.0, box.right + 27.0, box.top + 2.0)
+    width = int(round(HEIGHT * frame.width() / frame.height()))
     view.zoom_box(frame)
-    view.save_image_with_options(target, WIDTH, HEIGHT, 0, 0, 0, frame, False)
+    view.save_image_with_options(target, width, HEIGHT, 0, 0, 0, frame, False)
     tag_png(target, "doc/plot_layout.py from " + source)
 
 

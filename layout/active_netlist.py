@@ -1,4 +1,4 @@
-"""Copies the extracted msb_cell without its dummies, with each set of parallel devices as one.
+"""Copies a drawn cell's extraction without its dummies, with each set of parallel devices as one.
 
 A dummy is a device whose four terminals are one net. It carries no charge, and LVS drops it too,
 but ngspice still evaluates it: the sixteen dummies of each drawn cell were a third of the whole
@@ -96,11 +96,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("extracted", type=pathlib.Path)
     parser.add_argument("output", type=pathlib.Path)
+    parser.add_argument("--cell", required=True, help="the subcircuit that the extraction must hold")
     arguments = parser.parse_args()
 
     lines = arguments.extracted.read_text().splitlines()
-    if not any(line.lower().startswith(".subckt msb_cell") for line in lines):
-        sys.exit(f"{arguments.extracted}: no subcircuit msb_cell")
+    if not any(line.split()[:2] == [".subckt", arguments.cell] for line in lines if line.strip()):
+        sys.exit(f"{arguments.extracted}: no subcircuit {arguments.cell}")
     try:
         kept, dropped, folded = active(lines)
     except ValueError as error:

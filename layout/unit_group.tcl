@@ -35,6 +35,23 @@ foreach x [list [= {-$ring_x}] $ring_x] {
 }
 r nwell [= {-$edge}] [= {$ring_b - 0.265}] $edge [= {$ring_t + 0.265}]
 
-# vbp, the gate bar between the two unit rows, on the track
-r metal1 [= {-1.5*$px - 0.98}] [= {$py + 2.705}] [= {1.5*$px + 0.98}] [= {2*$py - 2.705}]
-foreach x [list [= {-1.5*$px}] [= {-0.5*$px}] [= {0.5*$px}] [= {1.5*$px}]] { via1 $x [= {1.5*$py}] }
+# vbp, the gate bar between the two unit rows, over the gate contacts of the units only: a
+# column with a dummy in row 2 keeps the bar's lower half, under row 1's contacts, so that the
+# dummy's contact stays on avdd; a via to the track on every column that has both units
+set y_bar1 [= {$py + 2.705}]
+set y_bar2 [= {2*$py - 2.705}]
+set y_half [= {$py + 3.14}]
+for {set col 1} {$col <= 4} {incr col} {
+    set xl [expr {$col == 1 ? -1.5*$px - 0.98 : ($col - 3) * $px}]
+    set xr [expr {$col == 4 ? 1.5*$px + 0.98 : ($col - 2) * $px}]
+    set low [expr {[lsearch -exact $units [list 1 $col]] >= 0}]
+    set high [expr {[lsearch -exact $units [list 2 $col]] >= 0}]
+    if {$low && $high} {
+        r metal1 $xl $y_bar1 $xr $y_bar2
+        via1 [= {($col - 2.5) * $px}] [= {1.5*$py}]
+    } elseif {$low} {
+        r metal1 $xl $y_bar1 $xr $y_half
+    } elseif {$high} {
+        r metal1 $xl [= {$y_bar2 - ($y_half - $y_bar1)}] $xr $y_bar2
+    }
+}

@@ -7,8 +7,9 @@ SCRIPT = ROOT / "layout" / "active_netlist.py"
 CASE = ROOT / "tests" / "cases" / "extracted_cell.spice"
 
 
-def run(source, target):
-    return subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
+def run(source, target, cell="msb_cell"):
+    return subprocess.run([sys.executable, str(SCRIPT), str(source), str(target), "--cell", cell],
+                          capture_output=True, text=True)
 
 
 def test_dummies_left_out_and_the_rest_kept(tmp_path):
@@ -33,6 +34,9 @@ def test_missing_or_foreign_netlist_fails(tmp_path):
     source = tmp_path / "other.spice"
     source.write_text(CASE.read_text().replace(".subckt msb_cell", ".subckt lsb_cell"))
     assert run(source, tmp_path / "active.spice").returncode != 0
+    # the cell named is the one looked for
+    assert run(source, tmp_path / "active.spice", cell="lsb_cell").returncode == 0
+    assert run(CASE, tmp_path / "active.spice", cell="msb_cel").returncode != 0
 
 
 PARALLEL = ROOT / "tests" / "cases" / "extracted_parallel.spice"
