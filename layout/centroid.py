@@ -118,7 +118,7 @@ def main():
     print(f"group centre at ({centre[0] + 0.0:.3f}, {centre[1] + 0.0:.3f}) um\n")
     print(text)
     if failed:
-        print(f"\nthe centroid of units 0 to k-1 is out of bound for k = {failed}", file=sys.stderr)
+        print(f"\nthe centroid of units 0 to k-1 is out of bound for k = {failed}")
         sys.exit(1)
 
 
