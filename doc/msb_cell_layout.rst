@@ -2,12 +2,32 @@ msb_cell layout
 ===============
 
 The drawn msb_cell is written by layout/msb_cell.tcl, a Magic script that places the kit's device
-generators (``sky130::sky130_fd_pr__*``) and draws the wires with box and paint. ``make layout``
-writes build/layout/msb_cell.gds and ``make layout_png`` draws doc/msb_cell_layout.png from it.
+generators (``sky130::sky130_fd_pr__*``) and draws the wires with box and paint. It shares its
+parts with lsb_cells (doc/lsb_cells_layout.rst): layout/paint.tcl (the painting procedures),
+layout/bottom.tcl (the tracks under the cell's top), layout/unit_group.tcl (the unit group in its
+ring of dummies) and layout/column.tcl (cascode, switch pair, driver and latch, and their
+tracks). ``make layout`` writes build/layout/msb_cell.gds and ``make layout_png`` draws
+doc/msb_cell_layout.png from it.
 Its own configuration is signoff/msb_cell.toml, of kind analog, which includes the locked
 signoff/msb_cell.limits.toml.
 
 .. image:: msb_cell_layout.png
+
+Abutment
+--------
+
+Cells are placed edge to edge in the array, so every line that crosses the cell is a track from
+its left edge to its right edge at its own height, and two cells side by side join like to like:
+CK, CKB, DVDD, VSS, VLOW, VOFF, VBP, VBC, AVDD, and OUTP and OUTN on two heights. The unit
+group's n-well and the VOFF pull-ups' wells run out to the edges, where a neighbour's join them.
+Only D ends at the top edge, one for each cell.
+
+``make pair`` places two cells edge to edge with layout/pair.py, into build/layout only, and runs
+``signoff run tests/cases/msb_cell_pair.toml --only drc,lvs`` on the pair against two msb_cell
+instances that share every port but D (tests/cases/msb_cell_pair.sp). Run on 2026-12-22: no DRC
+error, and LVS matches 60 transistors and 13 ports uniquely. The cell as first drawn (commit
+5202504) failed it: LVS found 41 nets in the layout against 37, one cell's OUTN joined to the
+next one's OUTP, and DRC found the n-wells of neighbours 0.69 um and 1.14 um apart.
 
 Floorplan
 ---------
@@ -30,8 +50,15 @@ the array, in its own ring on AVDD, with its n-well joined to the array's. The s
 above it, two mirror images that share the ring side on the axis. Their n-well is separate from
 the AVDD well (1.32 um away) and is tied by contacts on that shared ring side to the metal1 plate
 that joins the two sources, so that the common-source node is the plate and a metal1 drop of
-2.8 um to the cascode's drain. OUTP and OUTN leave the outer strips on metal3 at the same height,
-to the left and right edges.
+2.8 um to the cascode's drain. Each outer strip is a metal2 line the height of the switch, which
+reaches its output track through one via2 1 um from the pair's centre, OUTP's below and OUTN's
+above, so that both paths are equal and each track crosses both strips. The two tracks are
+metal3, 0.6 um wide and 2 um apart, with nothing else on metal3 within 4 um.
+
+Under the top, the cell's place holds four AVDD lines on metal2, one on each row of the unit
+pitch, joined at the group's ring sides by metal1 and by a 6.1 um metal4 band over the bottom
+row; VBP runs on metal2 between the two unit rows and VBC on metal2 just above the cascode, which
+it reaches through a via beside the cascode's ring.
 
 The latch and the driver stand on columns on a 1.58 um pitch, where the rings of neighbouring
 devices coincide and only the device nearer the axis draws contacts on the shared side. From the
@@ -93,25 +120,25 @@ Each port is a label on metal in the top cell, at the cell's edge.
      - label at
      - wire
    * - AVDD
-     - metal1
-     - (-10.70, 3.00)
-     - stub to the left side of the array's ring
+     - metal4
+     - (-10.70, -0.15)
+     - band over the bottom row, to four metal2 lines across the cell
    * - DVDD
      - metal1
      - (-10.70, 48.825)
-     - rail across the top of the cell
+     - track across the top of the cell
    * - VSS
      - metal1
      - (-10.70, 40.855)
-     - rail across the cell between the latch and the driver
+     - track across the cell between the latch and the driver
    * - CK
      - metal4
      - (-10.70, 47.81)
-     - line across the cell over the pass pfets
+     - track across the cell over the pass pfets
    * - CKB
      - metal4
      - (-10.70, 41.365)
-     - line across the cell along the feet of the pass nfets
+     - track across the cell along the feet of the pass nfets
    * - D
      - metal2
      - (4.74, 49.075)
@@ -119,27 +146,27 @@ Each port is a label on metal in the top cell, at the cell's edge.
    * - VBP
      - metal2
      - (-10.70, 9.99)
-     - line from the left edge to the unit gate bar
+     - track across the cell over the unit gate bar
    * - VBC
-     - metal1
-     - (10.70, 25.20)
-     - line from the right edge to the cascode's gate
+     - metal2
+     - (-10.70, 25.75)
+     - track across the cell above the cascode
    * - VLOW
      - metal2
-     - (-10.70, 37.00)
+     - (-10.70, 36.995)
      - track across the cell under the driver
    * - VOFF
      - metal2
-     - (-10.70, 36.40)
+     - (-10.70, 36.395)
      - track across the cell under the driver
    * - OUTP
      - metal3
-     - (-10.65, 29.60)
-     - line from the left switch's drain to the left edge
+     - (-10.70, 30.595)
+     - track across the cell 1 um under the switch pair's centre
    * - OUTN
      - metal3
-     - (10.65, 29.60)
-     - line from the right switch's drain to the right edge
+     - (-10.70, 32.595)
+     - track across the cell 1 um over the switch pair's centre
 
 Wiring
 ------
@@ -148,71 +175,91 @@ Wiring
 the eight unit sources as eight devices of W = 5 um and L = 2 um and the schematic's net names,
 so that benches probe xcell.common_source, xcell.cascode_source, xcell.gp, xcell.gn, xcell.q and
 xcell.qb. The table sums its capacitors for each net, run on 2026-12-21 on the first layout
-(layout/msb_cell.tcl of commit 1899e97) and on this one. The sums include the devices' own strips
+(layout/msb_cell.tcl of commit 1899e97) and on the layout before the redraw for abutment (commit
+5202504), and on 2026-12-22 on this one. The redraw moved no wire of the latch or the driver. The sums include the devices' own strips
 and gate contacts, about 2.7 fF on Q as estimated from extractions of the single devices, which
 the schematic does not have. The aim was about 6 fF on Q and QB and about 2 fF on data, data_b and
 the pulse nodes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 18 18 18 12
 
    * - net
      - first layout, fF
-     - this layout, fF
+     - before the redraw, fF
+     - redrawn for abutment, fF
      - aim, fF
    * - q
      - 16.28
      - 6.66
+     - 6.67
      - about 6
    * - qb
      - 15.68
      - 6.90
+     - 6.91
      - about 6
    * - xlatch_data
      - 4.26
+     - 3.04
      - 3.04
      - about 2
    * - xlatch_data_b
      - 5.87
      - 4.72
+     - 4.72
      - about 2
    * - xdriver_gp_pulse_b
      - 4.13
+     - 1.66
      - 1.66
      - about 2
    * - xdriver_gn_pulse_b
      - 4.14
      - 1.69
+     - 1.69
      - about 2
    * - gp
      - 4.54
      - 4.14
+     - 4.19
      -
    * - gn
      - 4.53
      - 4.15
+     - 4.19
      -
    * - common_source
      - 10.51
      - 10.49
+     - 11.24
      -
    * - q to qb
      - 3.37
+     - 0.68
      - 0.68
      -
    * - CK to q, to qb
      - 1.34, 0.14
      - 0.09, 0.08
+     - 0.09, 0.08
      - equal
    * - CKB to q, to qb
      - 0.27, 0.44
+     - 0.25, 0.32
      - 0.25, 0.32
      - equal
    * - all wiring of the cell
      - 181.2
      - 158.1
+     - 165.6
      - msb_cell.wiring_fF
+   * - OUTP, OUTN
+     - not summed
+     - not summed
+     - 4.66, 4.63
+     - equal
 
 Data_b stays above its aim because it crosses the cell, 7.1 um on metal4 from the data_b
 inverter to the data inverter's gate, and because its four strips and two gates bring about

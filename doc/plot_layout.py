@@ -19,6 +19,7 @@ LAYERS = [
 ]
 NOTES = (1000, 0)
 HEIGHT = 800
+WIDTH = 1600
 
 # block names beside each drawn cell, at their heights in um
 TOP = [("latch pfets, DVDD", 46.4), ("latch nfets, VOFF pull-ups", 42.2), ("driver", 39.2),
@@ -84,11 +85,12 @@ def main():
     view.insert_layer(view.end_layers(), node)
     view.max_hier()
 
-    # the cell and its notes, 25 um wide, on a frame as tall as the cell and its title
-    frame = db.DBox(box.left - 1.0, box.bottom - 5.0, box.right + 27.0, box.top + 2.0)
-    width = int(round(HEIGHT * frame.width() / frame.height()))
+    # the cell and its notes on a frame as tall as the cell and its title, at most WIDTH pixels wide
+    frame = db.DBox(box.left - 1.0, box.bottom - 5.0, box.right + 32.0, box.top + 2.0)
+    height = min(HEIGHT, int(round(WIDTH * frame.height() / frame.width())))
+    width = int(round(height * frame.width() / frame.height()))
     view.zoom_box(frame)
-    view.save_image_with_options(target, width, HEIGHT, 0, 0, 0, frame, False)
+    view.save_image_with_options(target, width, height, 0, 0, 0, frame, False)
     tag_png(target, "doc/plot_layout.py from " + source)
 
 
