@@ -8,6 +8,7 @@ set ring_x [= {3 * $px}]
 set ring_b [= {-$py / 2.0}]
 set ring_t [= {3.5 * $py}]
 set edge 10.9
+set unit_l 2
 set y_avdd_top [= {3 * $py + 1.2}]
 
 for {set row 0} {$row < 4} {incr row} {

@@ -28,7 +28,8 @@ set levels {17.3 18.0 18.7 21.5 19.4 20.1 20.8}
 for {set k 0} {$k < $cells} {incr k} {
     lassign [lindex $order $k] row col
     set x [= {($col - 2.5) * $px}]
-    set outer [expr {$x < 0 ? -1.145 : 1.145}]
+    set strip [= {$unit_l / 2.0 + 0.145}]
+    set outer [expr {$x < 0 ? -$strip : $strip}]
     set xd [= {$x - $outer}]
     set xv [expr {$row == 2 ? $xd : $xd + ($x < 0 ? -0.8 : 0.8)}]
     set yd [= {$row * $py - 1.2}]

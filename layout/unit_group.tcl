@@ -1,15 +1,16 @@
 # the unit group: 4 rows of 6 devices of w 5 um and l 2 um on the ring pitch, where the
 # rings of neighbours coincide; the places in rows 1-2 and columns 1-4 named in units are
 # unit sources, every other place a dummy with gate, source and drain on avdd. Sourced after
-# bottom.tcl, with units a list of {row col} places. Each unit's drain is its strip nearer
-# the axis, with two vias to metal2 at its foot; the caller wires the drains.
+# bottom.tcl, with units a list of {row col} places and unit_l the units' length (2 um; the
+# dummies keep 2 um). Each unit's drain is its strip nearer the axis, with two vias to metal2
+# at its foot; the caller wires the drains.
 for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 6} {incr col} {
         set x [= {($col - 2.5) * $px}]
         set y [= {$row * $py}]
         set unit [expr {[lsearch -exact $units [list $row $col]] >= 0}]
         set name [expr {$unit ? "unit$row$col" : "dummy$row$col"}]
-        dev $name pfet_01v8 5 2 $x $y both
+        dev $name pfet_01v8 5 [expr {$unit ? $unit_l : 2}] $x $y both
         if {!$unit} {
             foreach dx {-1 1} {
                 foreach dy {-1 1} {
@@ -18,7 +19,8 @@ for {set row 0} {$row < 4} {incr row} {
             }
         }
         # sources on the outer strips to the avdd row line, drains on the inner strips
-        set outer [expr {$x < 0 ? -1.145 : 1.145}]
+        set strip [expr {($unit ? $unit_l : 2) / 2.0 + 0.145}]
+        set outer [expr {$x < 0 ? -$strip : $strip}]
         via1 [= {$x + $outer}] [= {$y + 0.95}]
         via1 [= {$x + $outer}] [= {$y + 1.45}]
         if {$unit} {
