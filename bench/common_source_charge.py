@@ -2,13 +2,15 @@
 bench/design.toml).
 
 The glitch bench's cells toggle at 200 MS/s with the rest of the array's current added to their
-outputs, so that the outputs sit where codes 0, 128 and 255 put them. A cell's common-source node
-sits at the on switch's gate plus its source-gate voltage, which grows with its drain's voltage, so
-the node moves by kappa times the difference of the two outputs whenever the cell switches. The
-charge for that move comes from the output the cell switches to, and the period average of the
-cell's differential current falls by C kappa (vp - vn) / period in both directions. The bench
-prints kappa, the slope of the period averages against vp - vn and the capacitance C that they
-give, for each cell type. The real-number model leaves this charge out (doc/model.rst)."""
+outputs, so that the outputs sit where codes 0, 128 and 255 put them. The lsb cell is cell 0 of the
+lsb block, whose other six cells are held on outn, and their current is taken out of outn's. A
+cell's common-source node sits at the on switch's gate plus its source-gate voltage, which grows
+with its drain's voltage, so the node moves by kappa times the difference of the two outputs
+whenever the cell switches. The charge for that move comes from the output the cell switches to,
+and the period average of the cell's differential current falls by C kappa (vp - vn) / period in
+both directions. The bench prints kappa, the slope of the period averages against vp - vn and the
+capacitance C that they give, for each cell type. The real-number model leaves this charge out
+(doc/model.rst)."""
 
 import os
 import pathlib
@@ -22,6 +24,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import numpy as np
 
 import codes
+import glitch
 import runs
 from dacmeas import MeasurementError
 from dacmeas.io import read_table
@@ -37,7 +40,9 @@ LEVELS = {"code_0": 0.0, "code_128": 0.5, "code_255": 1.0}
 LEVEL_AVERAGE = 0.3e-9
 LEVEL_GUARD = 0.1e-9
 COLUMNS = ["time", "v(ck)"] + [name for kind in TYPES for name in (
-    f"i(vsense_{kind}p)", f"i(vsense_{kind}n)", f"v(x{kind}.common_source)", f"v({kind}_outp)", f"v({kind}_outn)")]
+    f"i(vsense_{kind}p)", f"i(vsense_{kind}n)", glitch.COMMON_SOURCE[kind], f"v({kind}_outp)", f"v({kind}_outn)")]
+# cells held on outn beside the switching one: the lsb block's other six
+HELD = {"msb": False, "lsb": True}
 
 
 def deck(share):
@@ -70,6 +75,26 @@ def _average(time, value, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def _openings(time, clock, period):
+    """Falling clock edges with a level before them and a whole period after them."""
+    middle = 0.5 * (clock.max() + clock.min())
+    opening = crossings(time, clock, middle, -1)
+    return opening[(opening - LEVEL_AVERAGE - LEVEL_GUARD > time[0]) & (opening + period <= time[-1])]
+
+
+def held_current(time, clock, current_p, current_n, period):
+    """Current of the cells held on outn beside a switching cell: the mean level of outn before
+    the edges after the first that find the switching cell on outp."""
+    time, clock = _waveform(time, clock)
+    for value in (current_p, current_n):
+        _waveform(time, value)
+    opening = _openings(time, clock, period)[1:]
+    on_p = np.array([_level(time, current_p, edge) for edge in opening])
+    if on_p.size == 0 or on_p.max() <= 0:
+        raise MeasurementError("the cell is never on outp before an edge")
+    return float(np.mean([_level(time, current_n, edge) for edge in opening[on_p > 0.5 * on_p.max()]]))
+
+
 def cell_edges(time, clock, current_p, current_n, common_source, period):
     """Period averages of one cell's differential current after each falling clock edge but the
     first, by direction, and its common-source level before the edges, by the side it is on.
@@ -83,9 +108,7 @@ def cell_edges(time, clock, current_p, current_n, common_source, period):
     if not period > 0:
         raise MeasurementError(f"period {period} is not positive")
     difference = np.asarray(current_p, dtype=float) - np.asarray(current_n, dtype=float)
-    middle = 0.5 * (clock.max() + clock.min())
-    opening = crossings(time, clock, middle, -1)
-    opening = opening[(opening - LEVEL_AVERAGE - LEVEL_GUARD > time[0]) & (opening + period <= time[-1])]
+    opening = _openings(time, clock, period)
     swing = np.abs(difference).max()
     found = {"on": [], "off": [], "p": [], "n": []}
     for edge in opening[1:]:
@@ -135,8 +158,12 @@ def main():
         differences, edges = [], []
         for name, table in tables.items():
             differences.append(float(np.mean(table[f"v({kind}_outp)"] - table[f"v({kind}_outn)"])))
-            edges.append(cell_edges(table["time"], table["v(ck)"], table[f"i(vsense_{kind}p)"],
-                                    table[f"i(vsense_{kind}n)"], table[f"v(x{kind}.common_source)"], codes.PERIOD))
+            current_p, current_n = table[f"i(vsense_{kind}p)"], table[f"i(vsense_{kind}n)"]
+            if HELD[kind]:
+                current_n = current_n - held_current(table["time"], table["v(ck)"], current_p, current_n,
+                                                     codes.PERIOD)
+            edges.append(cell_edges(table["time"], table["v(ck)"], current_p, current_n,
+                                    table[glitch.COMMON_SOURCE[kind]], codes.PERIOD))
         figures = charge_figures(differences, edges, codes.PERIOD)
         print(f"{kind}_kappa = {figures['kappa']:.4f}")
         print(f"{kind}_slope_on_na_per_v = {figures['slope_on'] * 1e9:.1f}")

@@ -12,7 +12,9 @@ from dacmeas import MeasurementError
 from dacmeas.io import read_table
 from dacmeas.switching import crossings, excursion, glitch_charge
 
+# current of each cell, and its common-source node: the lsb cell is cell 0 of the lsb block
 CELLS = {"msb": 64e-6, "lsb": 8e-6}
+COMMON_SOURCE = {"msb": "v(xmsb.common_source)", "lsb": "v(xlsb.common_source0)"}
 
 
 def updates(time, clock):
@@ -25,7 +27,7 @@ def updates(time, clock):
 def main():
     columns = ["time", "v(ck)"]
     for cell in CELLS:
-        columns += [f"i(vsense_{cell}p)", f"i(vsense_{cell}n)", f"v(x{cell}.common_source)"]
+        columns += [f"i(vsense_{cell}p)", f"i(vsense_{cell}n)", COMMON_SOURCE[cell]]
     table = read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "glitch.txt", columns)
     time = table["time"]
     windows = updates(time, table["v(ck)"])
@@ -34,7 +36,7 @@ def main():
 
     for cell, current in CELLS.items():
         output = table[f"i(vsense_{cell}p)"] - table[f"i(vsense_{cell}n)"]
-        common = table[f"v(x{cell}.common_source)"]
+        common = table[COMMON_SOURCE[cell]]
         figures = {1: [], -1: []}
         for start, stop in windows:
             before = np.interp(start - 0.1e-9, time, output)

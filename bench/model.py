@@ -33,8 +33,11 @@ DRAWS = 100
 WORKERS = 4
 UNIT_SAMPLES = 256
 # the delay run's operating point grows with the square of its cells: 50 cells took 80 s, 100
-# took 270 s, so the delay spread comes from 30 cells
-DELAY_SAMPLES = 30
+# took 270 s, so the delay spread comes from five lsb blocks, 35 cells, with a sampling error of
+# about 12 % (four blocks, 28 cells, would give 14 %)
+DELAY_BLOCKS = 5
+# the dc run turns on all seven cells of the lsb block, so each lsb figure is the block's seventh
+SWEPT_CELLS = {"msb": 1, "lsb": extraction.LSB_CELLS}
 
 TONE_SAMPLES = 4096
 TONE_CYCLES = 963
@@ -72,8 +75,13 @@ def units_deck(drain_voltage):
     return "\n".join(lines) + "\n"
 
 
+def delay_gates():
+    """The outp switch gate of each cell of the delay run, block by block."""
+    return [f"v(xcells{block}.gp{cell})" for block in range(DELAY_BLOCKS) for cell in range(extraction.LSB_CELLS)]
+
+
 def delays_deck():
-    lines = ["bhadac model delays, lsb cells with their own mismatch, toggled at 200 MS/s",
+    lines = ["bhadac model delays, lsb blocks whose cells have their own mismatch, toggled at 200 MS/s",
              "vavdd avdd 0 {vdd}",
              "vdvdd dvdd 0 {vddd}",
              "vref_source vref_source 0 {vref}",
@@ -88,9 +96,10 @@ def delays_deck():
              "rdata data_source data 20",
              "voutp outp 0 0.1",
              "voutn outn 0 0.1"]
-    for cell in range(DELAY_SAMPLES):
-        lines.append(f"xcell{cell} avdd dvdd 0 ck ckb data vbp vbc vlow voff outp outn lsb_cell")
-    gates = " ".join(f"v(xcell{cell}.gp)" for cell in range(DELAY_SAMPLES))
+    data = " ".join(["data"] * extraction.LSB_CELLS)
+    for block in range(DELAY_BLOCKS):
+        lines.append(f"xcells{block} avdd dvdd 0 ck ckb {data} vbp vbc vlow voff outp outn lsb_cells")
+    gates = " ".join(delay_gates())
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"save v(ck) v(vlow) v(voff) {gates}",
               "tran 10p 13n 0 20p",
@@ -125,8 +134,9 @@ def nominal(folder):
         _, conductance_off = extraction.line_fit(off["v-sweep"][window], off[f"i(v{kind}n)"][window])
         if current <= 0:
             raise MeasurementError(f"the {kind} cell drives {current:.3g} A into its outp")
-        result["current"][kind] = current
-        result["conductance"][kind] = (conductance_on, conductance_off)
+        cells = SWEPT_CELLS[kind]
+        result["current"][kind] = current / cells
+        result["conductance"][kind] = (conductance_on / cells, conductance_off / cells)
 
     columns = ["time", "v(ck)"]
     for kind in extraction.TYPES:
@@ -145,7 +155,7 @@ def spreads(folder):
     units = read_table(folder / "units" / "units.txt", names)
     unit_spread = extraction.spread([units[name][0] for name in names])
 
-    names = [f"v(xcell{cell}.gp)" for cell in range(DELAY_SAMPLES)]
+    names = delay_gates()
     table = read_table(folder / "delays" / "delays.txt", ["time", "v(ck)", "v(vlow)", "v(voff)"] + names)
     delays = extraction.gate_delays(table["time"], table["v(ck)"], table["v(vlow)"], table["v(voff)"],
                                     [table[name] for name in names])

@@ -1,4 +1,4 @@
-bhadac model dc, one msb and one lsb cell turned on, each output swept, and one load
+bhadac model dc, one msb cell and the seven lsb cells turned on, each output swept, and one load
 .include $ROOT/spice/dac_bias.sp
 
 * supplies through 0.5 ohm
@@ -20,7 +20,9 @@ rdata data_source data 100
 xmsb avdd dvdd 0 ck ckb data vbp vbc vlow voff msb_outp msb_outn msb_cell
 vmsbp msb_outp 0 0.1
 vmsbn msb_outn 0 0.1
-xlsb avdd dvdd 0 ck ckb data vbp vbc vlow voff lsb_outp lsb_outn lsb_cell
+* all seven lsb cells on: each sweep is the seven cells in parallel, and bench/model.py takes a
+* seventh, the mean cell; with one cell on, each output would also carry six cells in the other state
+xlsb avdd dvdd 0 ck ckb data data data data data data data vbp vbc vlow voff lsb_outp lsb_outn lsb_cells
 vlsbp lsb_outp 0 0.1
 vlsbn lsb_outn 0 0.1
 
@@ -36,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let load_ohm = -v(load) / i(vload)
-let lsb_unit_drain = v(xlsb.cascode_source)
+let lsb_unit_drain = v(xlsb.cascode_source0)
 print load_ohm lsb_unit_drain
 dc vmsbp 0 0.25 0.01
 wrdata msb_on.txt v(msb_outp) i(vmsbp)

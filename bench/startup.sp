@@ -54,13 +54,7 @@ xmsb27 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
 xmsb28 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
 xmsb29 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
 xmsb30 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xlsb0 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb1 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb2 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb3 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb4 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb5 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
-xlsb6 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn lsb_cell
+xlsb avdd dvdd vss ck ckb dlow dlow dlow dlow dlow dlow dlow vbp vbc vlow voff outp outn lsb_cells
 
 * output loads, 100 ohm each side as four 400 ohm strips
 xloadp0 outp vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77

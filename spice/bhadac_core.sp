@@ -44,13 +44,7 @@ xmsb29 AVDD DVDD VSS CK CKB MSB29 VBP VBC VLOW VOFF VOUTP VOUTN msb_cell
 xmsb30 AVDD DVDD VSS CK CKB MSB30 VBP VBC VLOW VOFF VOUTP VOUTN msb_cell
 
 * lsb cells
-xlsb0 AVDD DVDD VSS CK CKB LSB0 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb1 AVDD DVDD VSS CK CKB LSB1 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb2 AVDD DVDD VSS CK CKB LSB2 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb3 AVDD DVDD VSS CK CKB LSB3 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb4 AVDD DVDD VSS CK CKB LSB4 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb5 AVDD DVDD VSS CK CKB LSB5 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
-xlsb6 AVDD DVDD VSS CK CKB LSB6 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cell
+xlsb AVDD DVDD VSS CK CKB LSB6 LSB5 LSB4 LSB3 LSB2 LSB1 LSB0 VBP VBC VLOW VOFF VOUTP VOUTN lsb_cells
 
 * loads, 100 ohm each side as four 400 ohm strips
 xloadp0 VOUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm at tt, four strips in parallel for 100 ohm

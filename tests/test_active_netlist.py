@@ -31,7 +31,7 @@ def test_netlist_without_dummies_fails(tmp_path):
 def test_missing_or_foreign_netlist_fails(tmp_path):
     assert run(tmp_path / "absent.spice", tmp_path / "active.spice").returncode != 0
     source = tmp_path / "other.spice"
-    source.write_text(CASE.read_text().replace(".subckt msb_cell", ".subckt lsb_cell"))
+    source.write_text(CASE.read_text().replace(".subckt msb_cell", ".subckt lsb_cells"))
     assert run(source, tmp_path / "active.spice").returncode != 0
 
 

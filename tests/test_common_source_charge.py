@@ -85,3 +85,23 @@ def test_levels_too_close_or_missing_fail():
     flat = [dict(entry, p=0.96, n=0.96) for entry in edges * 2]
     with pytest.raises(MeasurementError):
         charge.charge_figures([-0.2, 0.2], flat, PERIOD)
+
+
+def test_held_cells_on_outn_are_taken_out():
+    time, clock, current_p, current_n, common_source = toggling_cell(0.2)
+    held = 6 * CURRENT
+    assert charge.held_current(time, clock, current_p, current_n + held, PERIOD) == pytest.approx(held, rel=1e-6)
+    alone = charge.cell_edges(time, clock, current_p, current_n, common_source, PERIOD)
+    corrected = current_n + held - charge.held_current(time, clock, current_p, current_n + held, PERIOD)
+    found = charge.cell_edges(time, clock, current_p, corrected, common_source, PERIOD)
+    for name in ("on", "off", "p", "n"):
+        assert found[name] == pytest.approx(alone[name], rel=1e-6)
+    # with the held current left in, the cell's difference never changes sign
+    with pytest.raises(MeasurementError):
+        charge.cell_edges(time, clock, current_p, current_n + held, common_source, PERIOD)
+
+
+def test_held_current_needs_the_cell_on_outp():
+    time, clock, _, current_n, _ = toggling_cell(0.2)
+    with pytest.raises(MeasurementError):
+        charge.held_current(time, clock, np.zeros_like(time), current_n, PERIOD)
