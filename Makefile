@@ -2,6 +2,8 @@ CONFIG := signoff/bhadac.toml
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
+# the drawn blocks, each with its layout script and its own configuration
+DRAWN := msb_cell lsb_cells
 
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -102,7 +104,6 @@ clean:
 # drawn cells from the kit's device generators; magic reads each script and exits
 .PHONY: layout layout_png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := msb_cell lsb_cells
 LAYOUT_PARTS := layout/paint.tcl layout/bottom.tcl layout/unit_group.tcl layout/column.tcl
 
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
