@@ -125,7 +125,7 @@ PYTHON_EXE ?= python3
 # test placement of two msb_cell edge to edge, into build/ only: drc and lvs against two instances
 .PHONY: pair
 pair: layout
-	$(PYTHON_EXE) layout/pair.py $(BUILD)/layout/msb_cell.gds msb_cell $(BUILD)/layout/msb_cell_pair.gds
+	klayout -b -r layout/pair.py -rd gds=$(BUILD)/layout/msb_cell.gds -rd cell=msb_cell -rd out=$(BUILD)/layout/msb_cell_pair.gds
 	signoff run tests/cases/msb_cell_pair.toml --only drc,lvs
 
 # the centroid order of lsb_cells' unit group, read from its extraction

@@ -1,8 +1,8 @@
 """Places two copies of a drawn cell side by side, edge to edge, as a test of its abutment.
 
 The new top cell holds both instances and the cell's port labels on the left copy, but for the
-ports named in --apart, which each copy keeps as NAME0 and NAME1. Run with a python that has
-the klayout module.
+ports named in apart, which each copy keeps as NAME0 and NAME1. Run by KLayout in batch mode:
+klayout -b -r layout/pair.py -rd gds=IN.gds -rd cell=NAME -rd out=OUT.gds [-rd apart="D"]
 """
 
 import argparse
@@ -10,19 +10,12 @@ import argparse
 import klayout.db as db
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    parser.add_argument("--apart", nargs="+", default=["D"])
-    args = parser.parse_args()
-
+def main(args):
     layout = db.Layout()
     layout.read(args.gds)
     cell = layout.cell(args.cell)
     if cell is None:
-        raise SystemExit(f"no cell {args.cell} in {args.gds}")
+        raise RuntimeError(f"no cell {args.cell} in {args.gds}")
     box = cell.bbox()
     pitch = box.width()
     top = layout.create_cell(f"{args.cell}_pair")
@@ -41,11 +34,11 @@ def main():
                 top.shapes(layer).insert(db.Text(name, shift * text.trans))
     missing = set(args.apart) - found
     if missing:
-        raise SystemExit(f"no port labels {sorted(missing)} in {args.cell}")
+        raise RuntimeError(f"no port labels {sorted(missing)} in {args.cell}")
     layout.write(args.out, db.SaveLayoutOptions())
     print(f"{args.out}: two {args.cell} at a pitch of {pitch * layout.dbu:.3f} um, "
           f"{len(found)} ports on the left copy")
 
 
-if __name__ == "__main__":
-    main()
+# klayout -rd puts gds, cell, out and apart among the script's globals
+main(argparse.Namespace(gds=gds, cell=cell, out=out, apart=globals().get("apart", "D").split()))  # noqa: F821
