@@ -109,12 +109,14 @@ def cell_edges(time, clock, current_p, current_n, common_source, period):
         raise MeasurementError(f"period {period} is not positive")
     difference = np.asarray(current_p, dtype=float) - np.asarray(current_n, dtype=float)
     opening = _openings(time, clock, period)
-    swing = np.abs(difference).max()
     found = {"on": [], "off": [], "p": [], "n": []}
     for edge in opening[1:]:
+        # a switching cell's settled level changes sign, by at least the larger of the two levels;
+        # the spikes of the edge itself can exceed the step at a fast corner
         before = _level(time, difference, edge)
         after = _level(time, difference, edge + period)
-        if swing == 0 or abs(after - before) < swing or np.sign(after) == np.sign(before):
+        if abs(after - before) < max(abs(after), abs(before)) or np.sign(after) == np.sign(before) \
+                or after == before:
             raise MeasurementError(f"the cell does not switch at {edge * 1e9:.2f} ns")
         found["on" if after > 0 else "off"].append(_average(time, difference, edge, edge + period))
         found["p" if before > 0 else "n"].append(_level(time, common_source, edge))

@@ -58,7 +58,8 @@ go opposite ways. The crossings are defined in bench/design.toml and are run by 
      - high
      - crossing
 
-The blocks' shortest benches are loop and startup (dac_bias), margins (msb_cell and lsb_cell at dc),
+The blocks' shortest benches are loop and startup (dac_bias), margins (msb_cell and an LSB cell at dc;
+the runs below took the LSB cell's schematic lsb_cell, before the seven were drawn as lsb_cells),
 dvdd_step (clock_buffer, cell_latch and switch_driver) and step (the whole circuit, 100 ns).
 Startup runs with the 1 us supply ramp. The 100 us ramp, the static, convert, tone and supply
 benches, and mismatch were not run at the crossings.

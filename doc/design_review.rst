@@ -115,7 +115,8 @@ the clock feedthrough, power-down and the 10-bit extension).
        expected to switch it about 19 ps apart.
      - minor
      - Accepted. With the LSB cell's hold capacitor and the drawn cell's wire loads, its output
-       edge trails the drawn MSB cell's by 2 to 9 ps.
+       edge trailed the drawn MSB cell's by 2 to 9 ps; in the drawn lsb_cells, extracted, it
+       trails by 14 to 18 ps (the model's block runs, CI run of commit 4acf814).
      - margins run below (LSB common-source node); glitch run below
    * - LSB cell common-source node
      - With the cells' inner nodes saved in the step deck, the LSB cell's common-source node dipped
@@ -202,11 +203,15 @@ the clock feedthrough, power-down and the 10-bit extension).
        height, so two cells placed edge to edge join one's OUTN to the next one's OUTP, and the
        array's first LVS finds a short.
      - serious
-     - Every line that crosses a cell becomes a full-width track at its own height, OUTP and OUTN
-       on two heights with matched neighbours; msb_cell is redrawn so and signed off again before
-       the array, and lsb_cells is drawn so from the start.
-     - not built yet: LVS of a two-cell placement and of the array (signoff/pending,
-       msb_cell_abutment, lsb_cells and cell_array)
+     - Every line that crosses a cell is a full-width track at its own height, OUTP and OUTN on
+       two heights 2 um apart, each reached from its drain strip through a via 1 um from the switch
+       pair's centre; the unit group's and the VOFF pull-ups' wells run out to the edges. msb_cell
+       is redrawn so and signed off again, and lsb_cells is drawn so from the start.
+     - make pair, in make test: two msb_cells edge to edge, no DRC error and an LVS match of two
+       instances; the cell as first drawn (commit 5202504) failed it with OUTN joined to the next
+       OUTP and its wells 0.69 and 1.14 um apart. signoff/msb_cell.toml and
+       signoff/lsb_cells.toml, SIGNOFF PASS in the CI run of commit 4acf814 (2026-12-22). The
+       array's LVS is still to come (signoff/pending, cell_array)
    * - A2
      - Every rising CK edge stepped the output 0.44 LSB at tt and 0.46 LSB at fast_hot against the
        settle row's 0.5 LSB band, and CK and CKB trunks beside the output joins would add about
@@ -270,7 +275,8 @@ schematic on 2026-12-20 with the real dac_bias.
 
 Saturation margins (R1). One msb_cell and one lsb_cell at codes 0 and 255, outputs at the
 full-scale level, Vds - Vdsat of each device in volts. Codes 0 and 255 give the same figures,
-because the cell is symmetric.
+because the cell is symmetric. The bench now takes the LSB cell from a schematic lsb_cells block;
+rerun so at tt on 2026-12-22 it gave the same margins within 0.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -541,5 +547,53 @@ the drawn cell's wire loads:
      - -16.5 / -16.9
      - -0.061 / 0.049
 
-The LSB cell's output edge trails the MSB cell's by 2 to 9 ps. These glitch charges and delays are
-the edge figures that the real-number model takes.
+The LSB cell's output edge trailed the MSB cell's by 2 to 9 ps. These glitch charges and delays were
+the edge figures that the real-number model took.
+
+The same bench rerun on 2026-12-22 (``make glitch``, the tree of commit 4acf814) with both drawn
+blocks extracted: the LSB cell is cell 0 of one lsb_cells, whose other six cells are held on OUTN,
+so that their reaction to the kick of VLOW and VOFF at each update lands in the LSB cell's OUTN
+current and its fall charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - delay rise / fall (ps)
+     - common-source excursion rise / fall (mV)
+     - glitch charge rise / fall (fC)
+   * - tt
+     - msb, extracted
+     - 186.2 / 186.6
+     - 17.4 / 16.9
+     - 0.738 / -0.656
+   * - tt
+     - lsb cell 0 of the extracted lsb_cells
+     - 200.5 / 204.6
+     - -25.7 / -26.1
+     - 0.120 / 0.469
+   * - slow_cold
+     - msb, extracted
+     - 243.5 / 243.2
+     - 17.1 / 16.5
+     - 1.391 / -1.425
+   * - slow_cold
+     - lsb cell 0 of the extracted lsb_cells
+     - 257.4 / 258.2
+     - -24.2 / -24.3
+     - 0.208 / 0.284
+   * - fast_hot
+     - msb, extracted
+     - 150.1 / 151.2
+     - 17.5 / 17.4
+     - 0.088 / -0.098
+   * - fast_hot
+     - lsb cell 0 of the extracted lsb_cells
+     - 167.1 / 168.8
+     - -22.0 / -22.5
+     - -0.030 / 0.640
+
+The drawn LSB cell's edge trails the MSB cell's by 14 to 18 ps. The common-source node of the
+lsb cell dips 22 to 26 mV, within the 50 mV of its locked row. These glitch charges and delays are the
+edge figures that the real-number model takes.

@@ -210,7 +210,8 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
    * - model bench
      - The Monte Carlo run of the latch and driver delay spent its time in the operating point,
        which grew with the square of its cells: 50 lsb_cells took 80 s and 100 took 270 s.
-     - The delay spread comes from 30 cells, with a sampling error of about 13 %.
+     - The delay spread comes from 30 cells, with a sampling error of about 13 % (35 cells, five
+       lsb_cells blocks, since the block was drawn).
    * - model bench
      - No edge table settled to 1e-4 of its cell's current within the period, because the LSB
        cell's output overshoots by 4.7 % and decays over about 2 ns, and every cell steps by about
@@ -288,3 +289,41 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
      - In spe mode the step's transient took 183 s of CPU against 132 s, as the devices were laid
        out in the holes that the pruned reading left on the heap.
      - A second reading of the circuit (reset) first put it back at 132 s; spe mode is not used.
+   * - msb_cell layout
+     - Two cells placed edge to edge failed DRC and LVS: OUTP left on metal3 to the left edge and
+       OUTN to the right edge at the same height, so each cell's OUTN joined its neighbour's OUTP
+       (41 nets in the layout against 37), and the n-wells of neighbours stood 0.69 um (unit
+       group) and 1.14 um (VOFF pull-ups) apart, under nwell.2a's 1.27 um.
+     - Every line that crosses the cell is a full-width track at its own height, OUTP and OUTN on
+       two; the two wells run out to the edges, where a neighbour's join them (make pair).
+   * - lsb_cells layout
+     - lvs found AVDD and VBP shorted: the dummy in the group's eighth place had its gate contact
+       under the VBP bar, and the dummy's own metal1 squares tie its gate to its source on AVDD.
+     - The bar covers only the units' gate contacts; the eighth place's column keeps the half
+       under row 1.
+   * - lsb_cells layout
+     - The hold capacitors' metal3 stood 0.75 um from the OUTP track, under capm.2b_a's 1.2 um and
+       Magic's capm.11 of 1.34 um to unrelated metal3.
+     - The capacitor sits 0.65 um lower, 1.34 um off the track.
+   * - lsb_cells layout
+     - The VSS stack of each hold capacitor broke m3.6 with its small metal3 pads.
+     - A metal3 pad of 0.5 um on that stack.
+   * - Makefile
+     - make build left lsb_cells unextracted, and the whole-circuit benches would have stopped on
+       its missing netlist: the list of drawn blocks was set below the build target, whose
+       prerequisites make expands as it reads them.
+     - The list is set at the top of the Makefile.
+   * - make pair
+     - Run by KLayout in batch mode, the placement script's SystemExit on a missing cell printed
+       nothing and left exit status 0.
+     - The script raises RuntimeError, which KLayout reports with exit status 1.
+   * - lsb_cells
+     - With the seven LSB cells as a schematic block without the estimated wire loads, the LSB
+       cells switched about 40 ps before the MSB cell, and the 7 to 8 step dipped 2.49 LSB below
+       code 8 at tt before it rose (step bench at tt on the schematic block, 2026-12-22).
+     - The drawn block's extraction carries its own wiring in every whole-circuit bench.
+   * - common_source_charge bench
+     - At fast_hot on the extracted lsb_cells the spikes of the cell's differential current at its
+       edges, up to 18.8 uA, exceeded its step of 17.6 uA, and the check that the cell switches,
+       which held the step against the largest current of the record, stopped the run.
+     - The step is held against the larger of its two settled levels, and their signs must differ.

@@ -24,7 +24,7 @@ Parameters
 ----------
 
 Every parameter comes from a block run at the corner of the sign-off run, with the drawn msb_cell
-extracted, made by bench/model.py through the netlist that signoff gives it. Nothing is fitted to a
+and lsb_cells extracted, made by bench/model.py through the netlist that signoff gives it. Nothing is fitted to a
 transistor figure of the whole circuit.
 
 .. list-table::
@@ -35,15 +35,18 @@ transistor figure of the whole circuit.
      - block run
      - taken as
    * - current of each cell type, output conductance on each side
-     - bench/model_dc.sp: one msb_cell and one lsb_cell held on, each output swept from 0 to
-       0.25 V by a source
-     - a line fitted from 0 to 0.21 V: its current at 0 V and its slope
+     - bench/model_dc.sp: one msb_cell and the seven cells of one lsb_cells held on, each output
+       swept from 0 to 0.25 V by a source
+     - a line fitted from 0 to 0.21 V: its current at 0 V and its slope; the LSB cell's a
+       seventh of the block's, the mean cell, since with one cell on each output would also
+       carry six cells in the other state
    * - load
      - bench/model_dc.sp: one load of four res_high_po strips at 0.1 V
      - voltage over current
    * - edge of each type and direction
-     - bench/glitch.sp: one msb_cell and one lsb_cell toggled at 200 MS/s between dac_bias and
-       clock_buffer, each into 100 ohm loads through a current sense
+     - bench/glitch.sp: one msb_cell and cell 0 of one lsb_cells toggled at 200 MS/s between
+       dac_bias and clock_buffer, each into 100 ohm loads through a current sense; the block's
+       other six cells held on OUTN
      - each side's current scaled to 0 off and 1 on, from the falling CK edge, averaged over
        the edges after the first; its average and its slope over each step
    * - spread of the unit current
@@ -51,7 +54,8 @@ transistor figure of the whole circuit.
        drains at the LSB cell's unit drain voltage
      - standard deviation over the mean
    * - spread of the latch and driver delay
-     - 30 lsb_cells with the kit's mismatch, clocked and toggled together through 10 and 20 ohm,
+     - 35 LSB cells, five lsb_cells blocks, with the kit's mismatch, clocked and toggled together
+       through 10 and 20 ohm,
        their outputs held at 0.1 V by sources rather than by the loads, which would move them by
        24 mV
      - standard deviation of the delay from the falling CK edge to the outp switch gate crossing
@@ -62,6 +66,10 @@ current from the unit spread, so an MSB cell sums eight draws, and each cell tak
 off skew from the delay spreads. The model then plays the coherent 4096-sample tone of 963 cycles
 (47.0215 MHz) through the RTL decoder in Icarus for each draw, and the bench prints the worst SFDR as
 model.sfdr_dbc, with the median and the SFDR of the nominal cells.
+
+The six held cells of the edge run answer each update through the kick on VLOW and VOFF, from
+OUTN, and that reaction lands in the LSB cell's OUTN edge table: a few hundredths of the cell's
+current in the first steps after the edge (schematic block at tt, 2026-12-22).
 
 What the model leaves out: the clock's feedthrough into cells that do not move, the mismatch of the
 cascodes and switches, any tie between a cell's on and off skews (drawn apart), disturbances of the
@@ -97,6 +105,13 @@ first run's to the last digit. The transistors' own error read -68.63 dBc at bin
 harmonic, and the model's, with the nominal parameters of the same run, -90.39 dBc at bin 49. The
 model leaves out about 22 dB of the circuit's own error, which quantization hides at 8 bits and
 would not hide at 10.
+
+With the drawn lsb_cells extracted in place of the LSB cells' schematic (CI run of commit 4acf814,
+2026-12-22) the transistors read -69.30, -72.04 and -67.10 dBc at bin 45 at tt, slow_cold and
+fast_hot, and the model -81.80, -82.29 and -81.70 dBc at bin 49: the model's own error rose by
+about 8 dB, as its block runs now give the LSB cells an edge 14 to 18 ps after the MSB cells' and
+the held cells' small reaction in the LSB edge table. The terms below were measured before that
+change and were not measured again.
 
 The model writes its output once in each eighth of a period and the spectrum reads it by linear
 interpolation, so each period's average takes in 6/512 of the next period's first eighth. The
@@ -233,26 +248,30 @@ extracted output wiring and switch drains of the array.
 .. list-table::
    :header-rows: 1
 
-   * - make common_source_charge, commit 8653f5d, 2026-12-21
+   * - make common_source_charge
      - MSB kappa
      - MSB capacitance (fF)
      - LSB kappa
      - LSB capacitance (fF)
    * - tt
-     - 0.0789
-     - 38.1
-     - 0.0737
-     - 61.4
+     - 0.0789, 0.0789
+     - 38.1, 38.9
+     - 0.0737, 0.0738
+     - 61.4, 63.7
    * - slow_cold
-     - 0.0724
-     - 36.5
-     - 0.0648
-     - 66.6
+     - 0.0724, 0.0725
+     - 36.5, 37.2
+     - 0.0648, 0.0649
+     - 66.6, 69.2
    * - fast_hot
-     - 0.0916
-     - 46.6
-     - 0.0895
-     - 56.7
+     - 0.0916, 0.0915
+     - 46.6, 44.3
+     - 0.0895, 0.0892
+     - 56.7, 58.8
+
+Each cell gives the run of commit 8653f5d (2026-12-21, the LSB cell's schematic with estimated wire
+loads), then the run of 2026-12-22 on the tree of commit 4acf814 with both drawn blocks extracted,
+the LSB cell being cell 0 of lsb_cells with the other six held on OUTN, their current taken out.
 
 In the CI run of commit 0521f66 (2026-12-21), with the clock buffer's supply filter and the CKB
 cancellation capacitor in the core, the tone bench printed the following.
@@ -264,23 +283,31 @@ cancellation capacitor in the core, the tone bench printed the following.
      - tt
      - slow_cold
      - fast_hot
-   * - transistors
+   * - transistors, CI run of commit 0521f66
      - -68.20, 45
      - -71.88, 45
      - -67.82, 45
-   * - model, nominal parameters of the corner
+   * - model, nominal parameters of the corner, same run
      - -90.41, 49
      - -92.33, 49
      - -85.97, 17
+   * - transistors, CI run of commit 4acf814, drawn lsb_cells
+     - -69.30, 45
+     - -72.04, 45
+     - -67.10, 45
+   * - model, same run
+     - -81.80, 49
+     - -82.29, 49
+     - -81.70, 49
 
 Results
 -------
 
-From the CI run of 2026-12-21 on a clean clone of commit 0521f66 (``signoff run
-signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner. Currents are per cell at
-0 V, conductances per cell, delays from the falling CK edge at the cell to the differential output
-current crossing halfway, averaged over both directions, and the SFDR figures are of the 47.02 MHz
-tone.
+From the CI run of 2026-12-22 on a clean clone of commit 4acf814 (``signoff run
+signoff/bhadac.toml`` within ``.ci/run``), bench model at each corner, with the drawn msb_cell and
+lsb_cells extracted. Currents are per cell at 0 V, conductances per cell, delays from the falling
+CK edge at the cell to the differential output current crossing halfway, and the SFDR figures are
+of the 47.02 MHz tone.
 
 .. list-table::
    :header-rows: 1
@@ -293,50 +320,61 @@ tone.
      - 63.719
      - 57.807
      - 70.070
-   * - lsb cell current (uA)
+   * - lsb cell current (uA), a seventh of the block's
      - 7.9866
      - 7.2369
      - 8.8062
    * - msb cell conductance on and off (nS)
-     - 62.99 and 0.887
+     - 62.99 and 0.888
      - 43.05 and 0.071
      - 131.3 and 8.87
    * - lsb cell conductance on and off (nS)
-     - 3.605 and 0.0019
-     - 2.916 and 0.0011
-     - 4.948 and 0.0141
+     - 3.608 and 0.0019
+     - 2.911 and 0.0011
+     - 4.948 and 0.0143
    * - load (ohm)
      - 99.90
      - 110.55
      - 90.11
-   * - msb and lsb delay (ps)
-     - 184.3 and 193.5
-     - 238.8 and 241.5
-     - 147.5 and 154.1
+   * - msb delay, on and off (ps)
+     - 186.3 and 186.8
+     - 243.5 and 243.1
+     - 150.1 and 151.2
+   * - lsb delay, on and off (ps)
+     - 200.5 and 204.5
+     - 257.2 and 258.3
+     - 167.1 and 168.9
    * - steps until every edge has settled
-     - 5
-     - 5
-     - 4
+     - 8
+     - 8
+     - 8
    * - unit current spread (%)
      - 1.225
      - 1.455
      - 1.017
    * - latch and driver delay spread, on and off (ps)
-     - 2.89 and 2.48
-     - 4.21 and 3.66
-     - 2.35 and 2.17
+     - 3.085 and 3.163
+     - 4.684 and 4.356
+     - 2.722 and 2.625
    * - SFDR with nominal cells (dBc)
      - 68.63
-     - 68.63
+     - 68.62
      - 68.63
    * - SFDR, median of 100 draws (dBc)
      - 68.61
-     - 68.58
-     - 68.63
+     - 68.57
+     - 68.62
    * - SFDR, worst of 100 draws, model_sfdr_47 (dBc)
-     - 60.67
-     - 59.60
-     - 62.03
+     - 60.53
+     - 59.44
+     - 61.87
+
+Against the CI run of commit 0521f66 (2026-12-21), before the drawn lsb_cells: the LSB delay
+was 193.5, 241.5 and 154.1 ps and the MSB delay 184.3, 238.8 and 147.5 ps, so the drawn LSB cells
+now trail the MSB cells by 14 to 18 ps in place of 2 to 9 ps; the edges took 5, 5 and 4 steps to
+settle, where the six held cells of the edge run now add a small late tail to the LSB cell's OUTN
+table; the delay spreads were 2.89 and 2.48, 4.21 and 3.66, and 2.35 and 2.17 ps from 30 cells, and
+the worst draws 60.67, 59.60 and 62.03 dBc.
 
 The worst draw at tt of an earlier run (commit dfe1506), played again from its parameter file in
 the model testbench, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal currents

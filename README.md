@@ -26,69 +26,76 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 0521f66, which runs
-`signoff run` on signoff/bhadac.toml and signoff/msb_cell.toml). Both ended SIGNOFF PASS. The source
-of every transistor figure is the whole circuit with the drawn msb_cell extracted (capacitance only)
-in all 31 places, every other block as its schematic with estimated wire loads, and the decoder as
-RTL; signoff prints such rows as met on the schematic, because some of their blocks are schematics.
-The model rows come from the real-number model with parameters from block runs at the same corner,
-the decoder rows from the RTL in Icarus and from the routed decoder, and the cs_excursion row from
-the drawn msb_cell alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
+Figures from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 4acf814, which runs
+`signoff run` on signoff/bhadac.toml, signoff/lsb_cells.toml and signoff/msb_cell.toml). All three
+ended SIGNOFF PASS. The source of every transistor figure is the whole circuit with the two drawn
+blocks extracted (capacitance only), msb_cell in all 31 places and lsb_cells in its one, the
+other blocks (dac_bias, clock_buffer) as their schematics, the array's lines as estimated wire
+loads, and the decoder as RTL; signoff prints such rows as met on the schematic, because some of
+their blocks are schematics. The model rows come from the real-number model with parameters from
+block runs at the same corner on the same two extractions, the decoder rows from the RTL in Icarus
+and from the routed decoder, and the cs_excursion and lsb_cs_excursion rows from each drawn block
+alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
 samples, and the model rows the worst of 100 draws. doc/datasheet.md lists every row with its worst
 corner and the figures that no row judges.
 
 | row, bench | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.131 | 0.138 | 0.140 | transistors, extracted msb_cell in the core | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.212 | 0.260 | 0.186 | transistors, extracted msb_cell in the core | met |
-| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell in the core | met |
-| conversion, convert | <= 1 LSB | 0.280 | 0.260 | 0.301 | transistors, extracted msb_cell in the core | met |
-| sfdr_23, tone | >= 45 dBc | 60.72 | 60.84 | 60.95 | extracted msb_cell in the core | met |
-| supply_spur, tone | <= -50 dBFS | -61.94 | -56.67 | -63.89 | transistors, extracted msb_cell in the core | met |
-| settle, step | <= 4 ns | 0.902 | 0.973 | 0.895 | extracted msb_cell in the core | met |
-| power, tone | <= 12 mW | 5.967 | | | transistors, extracted msb_cell in the core | met |
-| loop_margin, loop | >= 60 deg | 86.32 | 86.47 | 86.40 | transistors, extracted msb_cell in the core | met |
-| startup, 1 us and 100 us ramps | <= 10 us | 4.31 and 0 | 4.32 and 0 | 3.05 and 0 | transistors, extracted msb_cell in the core | met |
-| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.67 | 59.60 | 62.03 | model | met |
-| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.67 | 59.60 | 62.03 | model | met |
-| agreement, tone | <= 3 dB | 0.27 | | | model and extracted msb_cell in the core | met |
+| dnl, static, 10 samples | < 0.5 LSB | 0.134 | 0.144 | 0.138 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.193 | 0.225 | 0.182 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell and lsb_cells in the core | met |
+| conversion, convert | <= 1 LSB | 0.285 | 0.265 | 0.307 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.97 | 61.00 | 60.95 | extracted msb_cell and lsb_cells in the core | met |
+| supply_spur, tone | <= -50 dBFS | -62.82 | -56.42 | -64.80 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| settle, step | <= 4 ns | 0.943 | 1.008 | 0.941 | extracted msb_cell and lsb_cells in the core | met |
+| power, tone | <= 12 mW | 6.008 | | | transistors, extracted msb_cell and lsb_cells in the core | met |
+| loop_margin, loop | >= 60 deg | 86.31 | 86.46 | 86.37 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| startup, 1 us and 100 us ramps | <= 10 us | 4.22 and 0 | 4.36 and 0 | 3.05 and 0 | transistors, extracted msb_cell and lsb_cells in the core | met |
+| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.53 | 59.44 | 61.87 | model on block runs of the two extractions | met |
+| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.53 | 59.44 | 61.87 | model on block runs of the two extractions | met |
+| agreement, tone | <= 3 dB | 0.08 | | | model and extracted msb_cell and lsb_cells in the core | met |
 | decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
 | decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
 | decoder_routed, flow | 0 violations | 0 | | | routed decoder, OpenROAD | met |
 | decoder_setup, flow | >= 0 ns | 0.352 | | | routed decoder, slow and fast Liberty | met |
 | decoder_hold, flow | >= 0 ns | 0.280 | | | routed decoder, slow and fast Liberty | met |
-| cs_excursion, switching | <= 50 mV | 17.22 | 17.03 | 19.47 | extracted msb_cell alone | met |
+| cs_excursion, switching | <= 50 mV | 17.02 | 16.85 | 19.26 | extracted msb_cell alone | met |
+| lsb_cs_excursion, lsb_switching | <= 50 mV | 25.95 | 24.28 | 27.46 | extracted lsb_cells alone | met |
 
-signoff/msb_cell.toml also found zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, an LVS match of 37 devices and 158 fF of extracted wiring. The decoder rows and the flow take
+signoff/msb_cell.toml and signoff/lsb_cells.toml also found zero DRC errors in the kit's KLayout
+deck and in Magic's full rules and an LVS match of each drawn block, 30 and 217 transistors once
+their shorted dummies are dropped, with 166 fF and 730 fF of extracted wiring. `make pair` places
+two msb_cells edge to edge and finds no DRC error and an LVS match of two instances, and
+`make centroid` reads the centroid order of the LSB units back from the drawn layout. The decoder rows and the flow take
 no circuit corner; the flow times its own slow and fast Liberty corners (doc/decoder_timing.rst).
 
-The model's 47.02 MHz tone reads 68.63 dBc with the nominal cells at every corner and a median of
-68.58 to 68.63 dBc over the draws, so the quantization of the 4096-sample record limits most draws.
+The model's 47.02 MHz tone reads 68.62 to 68.63 dBc with the nominal cells and a median of
+68.57 to 68.62 dBc over the draws, so the quantization of the 4096-sample record limits most draws.
 The worst draw is set by its unit currents: the worst draw at tt of the CI run of commit dfe1506, played again
 from its parameter file, read 61.27 dBc with its skews set to zero and 68.53 dBc with nominal
 currents and its own skews (model testbench in Icarus, 2026-12-21). The model and the transistors
-put their largest spur of the 23.44 MHz tone in the same bin, 49, at tt; at slow_cold and fast_hot
-the transistors' is bin 29.
+put their largest spur of the 23.44 MHz tone in the same bin, 29, at every corner.
 
 The SFDR of the 23.44 MHz tone is set by quantization. The circuit's own error of that tone, what
-is left of the output's period averages after a fit on the code and the code before, read -68.20,
--71.88 and -67.82 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
-bin 45, where the model read -90.41, -92.33 and -85.97 dBc. The model leaves out the charge of the
+is left of the output's period averages after a fit on the code and the code before, read -69.30,
+-72.04 and -67.10 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
+bin 45, where the model read -81.80, -82.29 and -81.70 dBc with its largest in bin 49. The model's
+own error rose from about -90 dBc with the drawn LSB block, whose cells now switch 14 to 18 ps
+after the MSB cells in the block runs (doc/model.rst). The model leaves out the charge of the
 common-source nodes as VLOW is kicked by the cells that switch and as the output levels move them,
 and the output node's capacitance against its voltage (doc/model.rst, Own error); at 8 bits
 quantization hides them, and at 10 bits it would not.
 
-Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.062 mW and
-7.057 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 383, 417 and
-327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.48, 2.37 and 2.66 LSB from its
-final level, with a net glitch area of 0.782, 0.361 and 0.911 LSB ns, and in the hold of code 8
-each rising CLK edge stepped the output by at most 0.109, 0.115 and 0.141 LSB (ck_step_lsb). It
+Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.099 mW and
+7.103 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 382, 417 and
+327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.78, 2.79 and 2.95 LSB from its
+final level, with a net glitch area of 0.879, 0.460 and 1.045 LSB ns, and in the hold of code 8
+each rising CLK edge stepped the output by at most 0.091, 0.104 and 0.125 LSB (ck_step_lsb). It
 stepped it by 0.444, 0.357 and 0.464 LSB before the clock buffer got its own supply filter and the
 core its CKB cancellation capacitor; that step followed the code, and the settle row's 0.5 LSB band
-no longer sits on it. Two rows lost a little margin with them: settle reads 17 to 24 ps later,
-because the clock's feedthrough had cancelled part of the 7 to 8 overshoot, and power 9 uW more
-(doc/design_review.rst, A2). With the 100 us ramp the
+no longer sits on it (doc/design_review.rst, A2). With the drawn lsb_cells in place of the LSB
+cells' schematic and estimated wire loads, settle reads 41, 35 and 46 ps later and power 41 uW
+more at tt than in the CI run of commit 0521f66. With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
@@ -103,24 +110,33 @@ their mismatch returns in each group; the INL bow is the random walk of the MSB 
 The drawn msb_cell (layout/msb_cell.tcl, doc/msb_cell_layout.rst) is 21.8 um by 52.7 um. Its
 eight unit sources form a 2 x 4 common-centroid group in a ring of dummies, with the cascode above,
 the switch pair mirror-symmetric about the cell's axis in its own n-well on the common-source node,
-and the driver and latch on top.
+and the driver and latch on top. Every line that crosses it is a full-width track at its own
+height, OUTP and OUTN on two, so that cells placed edge to edge join like to like.
 
 ![the drawn msb_cell](doc/msb_cell_layout.png)
 
-Four planted faults are caught on every run, each a patch that signoff applies to a copy:
+The drawn lsb_cells (layout/lsb_cells.tcl, doc/lsb_cells_layout.rst) is 152.6 um by 52.7 um: seven
+columns on msb_cell's pitch, each the top of msb_cell with a cascode of 1 um and a 35 fF hold
+capacitor, over one 2 x 4 group of msb_cell's unit device in the same ring of dummies, under the
+middle column. The seven units take the group's places in a centroid order, and each drain runs to
+its column's cascode on metal3 and metal4.
+
+![the drawn lsb_cells](doc/lsb_cells_layout.png)
+
+Five planted faults are caught on every run, each a patch that signoff applies to a copy:
 
 | fault | slip | caught by, in the same run |
 |---|---|---|
 | tests/faults/rset_short.patch | RSET drawn 4 um short | full_scale, 2.2502 mA at tt |
-| tests/faults/lsb_unit_short.patch | the LSB cell's unit source drawn 1 um long instead of 2 um | model_sfdr_47, 43.13 to 43.95 dBc at the three corners |
-| tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn cell |
+| tests/faults/lsb_unit_short.patch | the seven LSB units drawn 1 um long instead of 2 um, in the layout and the schematic alike | model_sfdr_47, 43.14 to 43.95 dBc at the three corners |
+| tests/faults/switch_well_avdd.patch | the switch pair's n-well strapped to AVDD in the layout | LVS of the drawn msb_cell |
+| tests/faults/lsb_order_row_by_row.patch | the LSB units placed in the group row by row | make centroid (signoff/lsb_cells.toml) |
 | tests/faults/decoder_first_row_column.patch | the first row of the MSB matrix takes its column term by k / 4 for k % 4 | decoder_bench, 12,294 failed checks |
 
 What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
 crossings and the drawn cell miss, which no row of the specification reads, one item on the sign-off
 tool itself, the margin that the cut of the clock step took from settle and power, and the blocks
-and modes not built yet (msb_cell redrawn for abutment, lsb_cells and cell_array with their rows,
-power-down and the 10-bit extension).
+and modes not built yet (cell_array with its row, power-down and the 10-bit extension).
 
 ## Set-up
 
@@ -129,13 +145,14 @@ Two commands do all of it on a machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
-| `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ (signoff/msb_cell.toml and signoff/bhadac.toml) |
+| `make test` | runs the measurement tests (pytest), `make pair` and `make centroid`, then `signoff run` on every configuration in signoff/ (signoff/bhadac.toml, signoff/lsb_cells.toml and signoff/msb_cell.toml) |
 
-Both make the Python venv under build/ from requirements.txt first, draw the msb_cell layout into
-build/layout/msb_cell.gds and extract it. `.ci/run` installs what else it needs and runs `make test`.
+Both make the Python venv under build/ from requirements.txt first, draw the msb_cell and lsb_cells
+layouts into build/layout/ and extract them. `.ci/run` installs what else it needs and runs `make test`.
 Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
-`make layout` and `make layout_png` (the drawn cell and its picture, which needs a Python with the
-klayout module in $PYTHON_EXE), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`,
+`make layout` and `make layout_png` (the drawn blocks and their pictures, which need a Python with
+the klayout module in $PYTHON_EXE), `make pair` (two msb_cells edge to edge, DRC and LVS),
+`make centroid` (the LSB units' order read from the layout), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`,
 `make unit_merge` and `make common_source_charge` (design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
 `make datasheet RUN="..."`, which fills the tables and curves of doc/datasheet.md from the last whole
 sign-off in build/signoff and names that run.
@@ -149,8 +166,8 @@ sign-off in build/signoff and names that run.
 | Icarus Verilog 13 | compiles rtl/dac_decoder.sv for d_cosim, and runs the decoder's logic benches and the real-number model |
 | Python 3 with numpy, matplotlib, pytest | measurement code (python/dacmeas), bench posts, tests and plots |
 | SKY130 kit under $PDK_ROOT | sky130_fd_pr devices and the sky130_fd_sc_hd cells of the benches |
-| Magic 8.3 with the kit's sky130A tech file | draws msb_cell from layout/msb_cell.tcl with the kit's device generators; signoff uses it for DRC, extraction and LVS |
-| Netgen, KLayout | LVS and the kit's KLayout DRC deck, run by signoff; KLayout's Python module draws doc/msb_cell_layout.png |
+| Magic 8.3 with the kit's sky130A tech file | draws msb_cell and lsb_cells from layout/*.tcl with the kit's device generators; layout/centroid.py extracts lsb_cells with it; signoff uses it for DRC, extraction and LVS |
+| Netgen, KLayout | LVS and the kit's KLayout DRC deck, run by signoff; KLayout in batch mode places the pair of `make pair`, and its Python module draws the layout pictures |
 | OpenROAD 26Q2, Yosys 0.69 with read_slang, OpenROAD-flow-scripts under $FLOW_HOME | the decoder's flow on sky130hd (flow/run.py, doc/decoder_timing.rst) |
 
 The configuration turns off ngspice's hs compatibility mode for the project's runs and sets xtrtol
@@ -190,9 +207,9 @@ of CK.
 | clock_buffer | spice/clock_buffer.sp | 19 | inverter tree for the decoder and the 38 latches, CK and CKB pulled into step by a cross-coupled pair, fed from AVDD through 4 ohm of res_high_po with a 200 pF gate capacitor (about 24,000 um2 of nfet_01v8 gate) that supplies the charge of each edge |
 | cell_latch | spice/cell_latch.sp | 12 | static latch on DVDD, transparent while CK is low: pass gates into a cross-coupled pair that gives Q and QB |
 | switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
-| msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn and extracted (doc/msb_cell_layout.rst) |
-| lsb_cell | spice/lsb_cell.sp | 30 | the same latch, driver and switch pair; one unit source and its cascode; a 35 fF MIM capacitor from its common-source node to VSS and the drawn msb_cell's wire loads on its latch, driver and switch nets |
-| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, a MIM capacitor from CKB to VLOW that cancels the drawn msb_cell's CKB coupling into its common-source node, and estimated wire loads on the output, clock and bias lines |
+| msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn for abutment and extracted (doc/msb_cell_layout.rst) |
+| lsb_cells | spice/lsb_cells.sp, layout/lsb_cells.tcl | 210 | the seven LSB cells: each the same latch, driver and switch pair, an lvt cascode of 1 um, a 35 fF MIM capacitor from its common-source node to VSS, and one unit source; drawn with the seven units in one centroid group and extracted (doc/lsb_cells_layout.rst) |
+| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, a MIM capacitor from CKB to VLOW that cancels the drawn cells' CKB coupling into their common-source nodes, and estimated wire loads of the array on the output, clock and bias lines |
 | dac_decoder | rtl/dac_decoder.sv, flow/ | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register; 155 sky130_fd_sc_hd cells after the OpenROAD flow (doc/decoder_timing.rst) |
 | model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
@@ -216,15 +233,16 @@ and AVDD and DVDD through 0.5 ohm.
 | step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb, and ck_step_lsb, the largest step of the output at a rising CLK edge in the hold of code 8 |
 | model | block runs at the corner (cell currents, output conductances, load, edges, and the spreads of the unit current and of the latch and driver delay from the kit's mismatch), then the model in Icarus on the 4096-sample tone of 963 cycles (47.0215 MHz) for 100 fixed-seed draws | sfdr_dbc (worst draw), sfdr_median_dbc, sfdr_nominal_dbc and every parameter |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
+| lsb_switching (signoff/lsb_cells.toml) | the drawn lsb_cells' seven cells in thermometer order, 0 to 7 and back, at 200 MS/s, between the schematic dac_bias and clock_buffer, with the 100 ohm loads and the 31 MSB cells' switch drains | cs_excursion_mv, and its rise and fall parts |
 | decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later, and the settled output of the model with ideal cells against the code within half an LSB; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
-| margins | one MSB and one LSB cell at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
+| margins | one MSB cell and one lsb_cells block at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
 | dvdd_step | latch and driver with DVDD stepped by -100 mV (design-time) | delay_ps, dvdd_sensitivity_ps |
-| glitch | one MSB and one LSB cell side by side, toggled at 200 MS/s, output currents sensed (design-time) | delay, common-source excursion and glitch charge of each cell, both directions |
+| glitch | one MSB cell and cell 0 of one lsb_cells block side by side, toggled at 200 MS/s, the block's other six cells held, output currents sensed (design-time, and the model's edge run) | delay, common-source excursion and glitch charge of each cell, both directions |
 | clock_delay | the whole core with the code held at 128 for 23 ns (design-time) | CLK to CK delay of each edge, CK's duty error, rise and fall times |
 | flow | the decoder through the stock OpenROAD flow at 200 MHz, timed at the slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, the setup and hold of CODE at CLK, the output arrival window, cells |
 
 The design-time benches are configured in bench/design.toml, outside signoff/, so that no sign-off
-starts them. Their msb_cell is the drawn cell's extraction too, and the configuration also holds the
+starts them. Their msb_cell and lsb_cells are the drawn blocks' extractions too, and the configuration also holds the
 four crossings of the corners.
 
 The measurement definitions are those of python/dacmeas. The output is VOUTP - VOUTN and LSB is the
@@ -249,17 +267,19 @@ reference manual for users of the IP.
 
 ## Cost
 
-Whole CI runs on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under
-`/usr/bin/time -v`, whose user and system time sum over every process of the run. Every run ended
-SIGNOFF PASS on both configurations, and the runs of commits 0521f66, 4046de8, 44b05b4 and 4bc00ab
-printed the same figures.
+Whole CI runs, each `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, whose
+user and system time sum over every process of the run. Every run ended SIGNOFF PASS on each of its
+configurations, and the runs of 2026-12-21 (commits 0521f66, 4046de8, 44b05b4 and 4bc00ab) printed
+the same figures. The run of commit 4acf814 (2026-12-22) is the first with the drawn lsb_cells in
+the core and its own configuration, the redrawn msb_cell, and the pair and centroid checks.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
+| commit 4acf814, eight cores, the last run | 14.4 minutes (866 s) | 93.7 minutes (5,619 s) |
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
 | commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | 39.9 minutes (2,394 s) | 77.8 minutes (4,667 s) |
 | commit 44b05b4 (4046de8 and commits of the README, the documents and signoff/pending), eight cores | 10.8 minutes (645 s) | 74.0 minutes (4,437 s) |
-| commit 4bc00ab (44b05b4 with the model's check of a short code sequence and documents), eight cores, the last run | 11.7 minutes (702 s) | 83.0 minutes (4,977 s) |
+| commit 4bc00ab (44b05b4 with the model's check of a short code sequence and documents), eight cores | 11.7 minutes (702 s) | 83.0 minutes (4,977 s) |
 | commit 8d69f9f, eight cores, before the tone bench | 35.1 minutes (2,106 s) | |
 | commit 8d69f9f, two cores | 106.8 minutes (6,409 s) | 211 minutes |
 
@@ -289,8 +309,11 @@ core written out flat (37.0 s of expansion against 21.3 s).
 
 The CPU time of each bench is that of one `signoff sim signoff/bhadac.toml BENCH --corner tt`
 under /usr/bin/time, one bench at a time on six cores (taskset -c 2-7) while the two-core CI run
-held the other two, on 2026-12-21; the static bench's mismatch sample is the difference between a
-run with two samples and one without.
+held the other two, on 2026-12-21, before the drawn lsb_cells; the static bench's mismatch sample
+is the difference between a run with two samples and one without. With the drawn lsb_cells in the
+core (commit 9e75f87 and after, 2026-12-22), the step at tt took 110 s of CPU alone on the machine
+and the model at tt 106 s beside two step runs; the lsb_switching and pair figures are from runs
+alone on the machine that day.
 
 | bench | runs in a whole sign-off | CPU of one run at tt | wall time of one run |
 |---|---|---|---|
@@ -304,8 +327,11 @@ run with two samples and one without.
 | decoder | 1 | 0.07 minutes (4.3 s) | 0.06 minutes |
 | flow | 1 | 1.4 minutes (82 s) | 1.35 minutes |
 | switching (signoff/msb_cell.toml) | 3 | 0.1 minutes (6 s) | 0.1 minutes |
+| lsb_switching (signoff/lsb_cells.toml) | 3 | 0.8 minutes (46 s) | 0.8 minutes |
+| make pair, make centroid | 1 each | 0.15 minutes (9 s) and 0.02 minutes (1 s) | 0.1 minutes |
 | planted faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column, switch_well_avdd (LVS) | 6 | as their benches | about 1 minute for those of signoff/bhadac.toml, side by side in the eight-core run |
 
-These add up to about 79 CPU-minutes for a whole run with the build and the tests, against the
-85.0 measured on eight cores. In the eight-core run signoff started the static samples and the
+These add up to about 79 CPU-minutes for a whole run with the build and the tests before the drawn
+lsb_cells, against the 85.0 measured on eight cores then; signoff/lsb_cells.toml adds about 3
+CPU-minutes, and the whole run of commit 4acf814 took 93.7. In the eight-core run signoff started the static samples and the
 tone runs first, and the tone bench, 5.2 minutes of wall time alone, set the end of the benches.
