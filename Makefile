@@ -3,7 +3,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 # the drawn blocks, each with its layout script and its own configuration
-DRAWN := msb_cell lsb_cells
+DRAWN := msb_cell lsb_cells cell_array
 
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -114,6 +114,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 	test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+
+# the array places the two drawn blocks
+$(BUILD)/layout/cell_array.gds: $(BUILD)/layout/msb_cell.gds $(BUILD)/layout/lsb_cells.gds layout/cell_array_places.txt
 
 # the extractions that the whole-circuit benches simulate, without the shorted dummies
 $(BUILD)/extracted/%_active.spice: $(BUILD)/layout/%.gds layout/active_netlist.py

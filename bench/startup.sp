@@ -23,38 +23,7 @@ vdlow dlow_source 0 0
 rdlow dlow_source dlow 100
 
 * the array as the bias's load
-xmsb0 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb1 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb2 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb3 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb4 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb5 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb6 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb7 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb8 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb9 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb10 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb11 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb12 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb13 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb14 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb15 avdd dvdd vss ck ckb dhigh vbp vbc vlow voff outp outn msb_cell
-xmsb16 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb17 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb18 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb19 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb20 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb21 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb22 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb23 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb24 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb25 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb26 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb27 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb28 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb29 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xmsb30 avdd dvdd vss ck ckb dlow vbp vbc vlow voff outp outn msb_cell
-xlsb avdd dvdd vss ck ckb dlow dlow dlow dlow dlow dlow dlow vbp vbc vlow voff outp outn lsb_cells
+xarray avdd dvdd vss ck ckb dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dlow dlow dlow dlow dlow dlow dlow vbp vbc vlow voff outp outn cell_array
 
 * output loads, 100 ohm each side as four 400 ohm strips
 xloadp0 outp vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77

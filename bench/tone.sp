@@ -13,13 +13,13 @@ vsquare_low dvdd_source dvdd_step pulse(0 {-square} {square_start + 20n} 1n 1n 1
 .model tone_codes d_source input_file="$ROOT/build/bench/tone.vec"
 acodes [code7 code6 code5 code4 code3 code2 code1 code0] tone_codes
 
-* only the drawn cell's extraction has the driver's inner nets flat (xdriver_gp_pulse_b), so a
-* run on the schematic msb_cell stops here with no such vector
+* only the drawn array's extraction has the cells' inner nets flat (xmsb0_xdriver_gp_pulse_b), so a
+* run on the schematic array stops here with no such vector
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(dvdd) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
+save v(voutp) v(voutn) v(dvdd) i(vavdd) i(vdvdd) v(xcore.xarray.xmsb0_xdriver_gp_pulse_b)
 tran 10p 700n 0 80p
-wrdata tone.txt v(voutp) v(voutn) v(dvdd) i(vavdd) i(vdvdd) v(xcore.xmsb0.xdriver_gp_pulse_b)
+wrdata tone.txt v(voutp) v(voutn) v(dvdd) i(vavdd) i(vdvdd) v(xcore.xarray.xmsb0_xdriver_gp_pulse_b)
 .endc
 .end

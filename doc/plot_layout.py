@@ -28,6 +28,8 @@ NOTES_OF = {
     "msb_cell": TOP + [("2 x 4 unit sources in a ring", 20.0), ("of dummies, AVDD n-well", 18.6)],
     "lsb_cells": [(text, y) for text, y in TOP if y > 30] + [("cascodes, hold capacitors", 26.6),
                   ("7 unit sources and a dummy", 20.0), ("in a ring of dummies, middle column", 18.6)],
+    "cell_array": [("row b, latches outward", 40.0), ("unit groups of both rows", 2.0),
+                   ("row a, mirrored", -40.0)],
 }
 
 
