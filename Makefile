@@ -8,7 +8,7 @@ DRAWN := msb_cell lsb_cells
 # the bench posts that signoff starts run python3 from the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl vectors tone decoder test pytest signoff datasheet margins dvdd_step glitch clock_delay unit_merge common_source_charge crossings clean
+.PHONY: all build rtl vectors tone decoder test pytest signoff datasheet margins dvdd_step glitch clock_delay unit_merge common_source_charge gradient crossings clean
 
 all: tone
 
@@ -46,6 +46,16 @@ CORNERS := tt slow_cold fast_hot
 # margins probes devices by their schematic names and is a dc run, so it takes the schematic
 margins dvdd_step glitch clock_delay unit_merge common_source_charge: build
 	for corner in $(CORNERS); do signoff sim $(DESIGN) $@ --corner $$corner $(if $(filter margins,$@),--schematic) || exit 1; done
+
+# the model with gradients of the unit current over the cell array, at tt; the table goes to doc/
+GRADIENT_RUN := $(BUILD)/signoff/design.sim.gradient/spec/gradient/tt
+
+gradient: build
+	mkdir -p $(BUILD)/gradient
+	/usr/bin/time -f "time: user %U s, system %S s, wall %e s" -o $(BUILD)/gradient/time.txt \
+		signoff sim $(DESIGN) gradient --corner tt
+	cat $(BUILD)/gradient/time.txt
+	cp $(GRADIENT_RUN)/gradient.rst doc/gradient_table.rst
 
 # each block's shortest bench once at each crossing of the corners, outside CI (make -j3 crossings
 # for three runs side by side). Each run has its own output folder, because signoff sim empties

@@ -381,3 +381,79 @@ the model testbench, read 61.27 dBc with its skews set to zero and 68.53 dBc wit
 and its own skews, so its unit currents set it. The LSB cell carries 0.27 % more than an eighth of
 an MSB cell at tt, within the unit spread. The nominal figure is 0.10 dB above that run's, because
 the model now plays the record's first codes after it (Own error, above).
+
+Gradients over the array
+------------------------
+
+``make gradient`` (bench/gradient.py, a design-time bench of bench/design.toml, outside signoff and
+CI) runs the model bench's two nominal block runs at tt and then the model with no mismatch and no
+skew, each unit's current changed by a gradient over the cell array. python/dacmeas/places.py reads
+each cell's place from layout/cell_array_places.txt, the file that the array is drawn from, and
+gives the positions of its units: an msb cell's eight in a 2 x 4 group at x = 21.8 s um and
+y = 13.585 um in row b or -13.585 um in row a, which is mirrored, and the seven LSB units in the one
+group of lsb_cells under row b's slot 0, in the centroid order of its layout. The array spans
+x = -207 to 207 um and y = -52.7 to 52.7 um about its centre. python/dacmeas/gradients.py gives each
+unit its error and each cell the sum of its units:
+
+.. code-block:: text
+
+   x:     e = 0.01 * x / 414 um                          +-0.5 % at the ends of the array's width
+   y:     e = 0.01 * y / 105.4 um
+   bowl:  e = 0.01 * (x^2 + y^2) / (207^2 + 52.7^2) um^2  0 at the centre, 1 % at a corner
+   level(c) = sum of msb cells 0 .. c // 8 - 1 + sum of lsb cells 0 .. c % 8 - 1
+
+Beside the drawn order the bench puts the same 31 msb places in two other orders, lsb_cells staying
+where it is: row by row (row a from the left, then row b's twelve msb places from the left) and
+nearest first (by the distance of the group's centre from the array's centre, then x, then y). INL
+is static, against the endpoint line; the SFDR is of the 47.02 MHz tone. The run of 2026-12-22 on
+the drawn msb_cell and lsb_cells extracted (the nominal cells of the Results above, 63.719 and
+7.9866 uA) wrote doc/gradient_table.rst, which also gives the second and third harmonics, the INL
+with each LSB cell an eighth of an MSB cell, and the second harmonic of the static levels of the
+same codes, sampled once a code and held for each period. The bench took 22 s of CPU, its block runs
+included, and the whole ``make gradient`` 26 s after ``make build``.
+
+.. list-table:: INL (LSB) and SFDR (dBc) with a 1 % gradient; no gradient: 0.019 LSB and 68.63 dBc
+   :header-rows: 1
+
+   * - order
+     - x
+     - y
+     - bowl
+   * - drawn
+     - 0.051, 68.64
+     - 0.044, 68.63
+     - 0.066, 68.64
+   * - row by row
+     - 0.196, 68.08
+     - 0.170, 68.63
+     - 0.168, 68.61
+   * - nearest first
+     - 0.093, 68.62
+     - 0.071, 68.63
+     - 0.291, 61.80
+
+The drawn order gives the lowest INL of the three for each gradient. It pairs msb cells 2m and
+2m + 1 through the array's centre, so that a linear gradient cancels at every even cell and leaves
+half a pair: the cell at b -9, first of its pair, leaves 8 x 0.474 % = 0.038 LSB in x (code 27),
+with equal units. In y half a pair leaves 0.010 LSB; the seven places of row a under lsb_cells pair
+with each other, not across the rows, and tilt the endpoint line by their 0.129 % each, which with
+the LSB cells in row b gives 0.027 LSB at code 31. Row by row cancels nothing: in y it takes row a's
+cells first and row b's last, and in x each row is a ramp from left to right, 0.16 to 0.19 LSB; the
+two ramps in x give a fourth harmonic (bin 244, 4 x 963 folded) that sets its SFDR at 68.08 dBc.
+Nearest first puts the light cells first and the heavy ones last, so that the bowl becomes one bow of
+0.29 LSB whose second harmonic, -61.80 dBc in bin 1926, sets the SFDR.
+
+The figures expected for the 1 % bowl were about 0.29 LSB of INL and -59 dBc of HD2 for nearest
+first, about 0.17 LSB for row by row and about 0.06 LSB for near-far pairs. Nearest first reads
+0.291 LSB (0.300 with equal units) and row by row 0.168 (0.178). The static levels of nearest first
+sampled once a code give -58.6 dBc of HD2, as expected; the model holds each level for its period,
+whose sinc lowers 94.0 MHz by 2.6 dB more than 47.0 MHz, which gives -61.2 dBc for the held static
+levels, and the model's own second harmonic from its edges, -87.6 dBc without a gradient, falls
+nearly against that and takes it to -61.80 dBc. The drawn order reads 0.080 LSB with equal units,
+above the 0.06 of an even near-far alternation. Its pairs run through the slots 4, 9, a 1, 4, 9, 5,
+8, a 3, 5, 8, 6, 7, a 2, 6, 7 and a 0; the mean error of the msb cells lies at the pair of slot 6,
+so that the pairs at 9 and 8 (0.038 and 0.023 LSB a cell above it) outweigh those at 4 and 5 (0.017
+and 0.009 below), and msb18 to msb23, at slots 8, 6 and 7, all lie at or above it: the sum climbs to
+0.080 LSB at code 192. The model's LSB cells, 0.27 % above an eighth of an MSB cell, take it down to
+0.066. With the drawn order every gradient leaves the SFDR at the 68.63 dBc of quantization, its
+largest spur in bin 367 as without a gradient.

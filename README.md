@@ -153,7 +153,9 @@ Other targets: `make decoder` (the decoder's two logic benches in Icarus, outsid
 `make layout` and `make layout_png` (the drawn blocks and their pictures, which need a Python with
 the klayout module in $PYTHON_EXE), `make pair` (two msb_cells edge to edge, DRC and LVS),
 `make centroid` (the LSB units' order read from the layout), `make margins`, `make dvdd_step`, `make glitch`, `make clock_delay`,
-`make unit_merge` and `make common_source_charge` (design-time runs at the three corners), `make -j3 crossings` (doc/corners.rst) and
+`make unit_merge` and `make common_source_charge` (design-time runs at the three corners), `make gradient` (the model at
+tt with gradients of the unit current over the cell array in its drawn order and two others, doc/model.rst and
+doc/gradient_table.rst), `make -j3 crossings` (doc/corners.rst) and
 `make datasheet RUN="..."`, which fills the tables and curves of doc/datasheet.md from the last whole
 sign-off in build/signoff and names that run.
 
