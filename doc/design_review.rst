@@ -234,8 +234,10 @@ the clock feedthrough, power-down and the 10-bit extension).
      - serious
      - Mirrored pairs taken alternately near and far (or a Q^2 random walk), the seven unpaired
        places paired about the vertical axis and spread through the sequence.
-     - not built yet: the model's gradient run for the chosen, row-by-row and nearest-first
-       orders (signoff/pending, cell_array)
+     - make gradient, run on 2026-12-22 (doc/gradient_table.rst): with the 1 % bowl the drawn
+       order gives 0.066 LSB of INL, row by row 0.168 and nearest first 0.291 LSB, whose 47.02 MHz
+       SFDR falls to 61.80 dBc (static levels sampled once a code, -58.6 dBc of HD2); the drawn
+       order is the best of the three under the x and y gradients too
    * - A4
      - A clocked 10 us wake-up is 2,000 periods of the whole circuit, 30 to 130 CPU-minutes a
        corner, longer than a sign-off run may take.

@@ -327,3 +327,14 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        edges, up to 18.8 uA, exceeded its step of 17.6 uA, and the check that the cell switches,
        which held the step against the largest current of the record, stopped the run.
      - The step is held against the larger of its two settled levels, and their signs must differ.
+   * - cell_array layout
+     - The array's D labels, over the cells' own D lines, were not on a shape of the top cell, and
+       lvs stopped on every MSB and LSB port.
+     - A piece of metal2 of the array's own under each label, over the line's end.
+   * - cell_array layout
+     - Metal5 straps over each row's CK and CKB tracks, which cut the far cell's clock delay from
+       8.9 to 1.5 ps by hand, coupled 0.63 fF from CKB into OUTN (0.04 fF without) and 9.6 fF into
+       VOFF (4.6 fF without); the step at a rising CK edge grew from 0.117 to 0.748 LSB at tt and
+       the settle row read 22.87 ns (step bench at tt, 2026-12-22).
+     - No straps; the delays along the rows are recorded by hand and stay open in
+       signoff/pending (clock_skew).

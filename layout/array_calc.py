@@ -29,10 +29,8 @@ COX = 8.4e-15
 OVERLAP = 0.5e-15
 # the latch's clock loads: pass pfets 2 x w 3 l 0.15 on CK, pass nfets 2 x w 0.6 l 0.15 on CKB
 GATES = {"CK": (2, 3.0, 0.15), "CKB": (2, 0.6, 0.15)}
-# the clock lines: row track metal4 0.3 um under a metal5 strap 1.6 um; trunk and stub metal5
-# 1.6 um; rows' tracks at y
+# the clock lines: row track metal4 0.3 um; trunk and stub metal5 1.6 um; rows' tracks at y
 ROW_TRACK = 0.3
-STRAP = 1.6
 TRACK_Y = {"CK": 3.595 + 47.81, "CKB": 3.595 + 41.365}
 TRUNK_X = {"CK": -9.5 * PITCH - 9.0, "CKB": -9.5 * PITCH - 5.0}
 
@@ -99,8 +97,7 @@ def clock(netlist):
         latch = count * (COX * w * l + OVERLAP * w)
         wiring = extracted_wiring(netlist, net) / 2      # each row's half, with its half of the trunk
         load = 19 * latch + wiring
-        length = 19 * PITCH
-        track = 1.0 / (ROW_TRACK / (length * M4) + STRAP / (length * M5))
+        track = 19 * PITCH / ROW_TRACK * M4
         feed = TRACK_Y[net] / 1.6 * M5 + (-9.5 * PITCH + 0.7 - TRUNK_X[net]) / 1.6 * M5 + VIA4
         near = feed * load
         far = near + track * load / 2
@@ -137,7 +134,7 @@ def main():
     print("CK and CKB from the feed point, Elmore delay in ps, each row alike")
     print()
     print(".. list-table::\n   :header-rows: 1\n")
-    print("   * - line\n     - latch load, fF\n     - row's load, fF\n     - feed, ohm\n     - row track and strap, ohm"
+    print("   * - line\n     - latch load, fF\n     - row's load, fF\n     - feed, ohm\n     - row track, ohm"
           "\n     - near cell, ps\n     - far cell, ps")
     for net, latch, load, feed, track, near, far in clock(arguments.netlist):
         print(f"   * - {net}\n     - {latch * 1e15:.2f}\n     - {load * 1e15:.1f}\n     - {feed:.2f}\n"

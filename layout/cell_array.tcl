@@ -59,16 +59,6 @@ foreach net {ckb ck} x [list $x_ckb $x_ck] {
     }
 }
 
-# each row's ck and ckb tracks strapped on metal5, 1.6 um wide, with a via at every place, which
-# cuts the far cell's delay from the feed point from about 9 ps to about 1 ps (layout/array_calc.py)
-foreach net {ckb ck} x [list $x_ckb $x_ck] {
-    foreach row {a b} {
-        set y [row_y $row $track($net)]
-        r metal5 [= {$x - 0.8}] [= {$y - 0.8}] [= {$R - 0.2}] [= {$y + 0.8}]
-        for {set slot -9} {$slot <= 9} {incr slot} { via4 [= {$slot * $pitch + 8.0}] $y }
-    }
-}
-
 # outp and outn joined at the array's centre on metal5, mirror images about the axis, where the
 # loads connect
 foreach net {outp outn} x {-1.6 1.6} {
