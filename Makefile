@@ -102,7 +102,8 @@ RUN_FOLDER := $(BUILD)/signoff/bhadac
 datasheet: $(VENV)/ready
 	$(PYTHON) doc/datasheet.py doc/datasheet.md --run '$(RUN)' --signoff $(RUN_FOLDER) signoff/bhadac.limits.toml \
 		--signoff $(BUILD)/signoff/msb_cell signoff/msb_cell.limits.toml \
-		--signoff $(BUILD)/signoff/lsb_cells signoff/lsb_cells.limits.toml
+		--signoff $(BUILD)/signoff/lsb_cells signoff/lsb_cells.limits.toml \
+		--signoff $(BUILD)/signoff/cell_array signoff/cell_array.limits.toml
 	$(PYTHON) doc/plot_spectrum.py $(RUN_FOLDER)/spec/tone/tt/quiet/tone.txt doc/spectrum_tt.png
 	$(PYTHON) doc/plot_spectrum.py --model --title "model, worst of 100 draws: " \
 		$(RUN_FOLDER)/spec/model/tt/worst_samples.txt doc/spectrum_model_tt.png

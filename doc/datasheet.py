@@ -11,11 +11,11 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 # what each row is measured on
 SOURCES = {
-    "sfdr_23": "extracted msb_cell and lsb_cells in the core",
-    "settle": "extracted msb_cell and lsb_cells in the core",
+    "sfdr_23": "extracted cell_array in the core",
+    "settle": "extracted cell_array in the core",
     "model_sfdr_47": "model, parameters from block runs with the extracted msb_cell and lsb_cells",
     "model_sfdr_47_stretch": "model, parameters from block runs with the extracted msb_cell and lsb_cells",
-    "agreement": "model and extracted msb_cell and lsb_cells in the core",
+    "agreement": "model and extracted cell_array in the core",
     "decoder_bench": "RTL and model in Icarus",
     "decoder_reset": "RTL in Icarus",
     "decoder_routed": "routed decoder, OpenROAD",
@@ -23,8 +23,9 @@ SOURCES = {
     "decoder_hold": "routed decoder, OpenROAD",
     "cs_excursion": "drawn msb_cell alone, extracted",
     "lsb_cs_excursion": "drawn lsb_cells alone, extracted",
+    "feedthrough": "drawn cell_array alone, extracted",
 }
-TRANSISTORS = "transistors, extracted msb_cell and lsb_cells in the core"
+TRANSISTORS = "transistors, extracted cell_array in the core"
 
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
