@@ -126,7 +126,10 @@ Lines
        loads connect; the two have the same length, layer and neighbours
    * - VBP, VBC, VLOW, VOFF, VSS, DVDD
      - each row's tracks, run on at the right end to a metal3 line of their own that joins the
-       two rows; the clock stays at the left end
+       two rows; the clock stays at the left end. The bias lines are the cells' tracks, 0.3 um
+       of metal2 (0.4 um for VBP), not the wide lines of the plan: about 170 ohm from the far cell
+       to the join (129 ohm for VBP), which carry no DC current; with each line's extracted
+       capacitance that is a time constant of about 20 ps for VLOW's kick at the far end
    * - decoupling
      - a 10 x 10 um MIM capacitor (about 0.2 pF) on each of VBP and VBC to AVDD and VLOW and VOFF
        to VSS, beyond the right end; the array has no spare place
@@ -185,7 +188,7 @@ trunk and via as a lumped resistance, the row's track as a distributed line. The
 alike by construction, equal lengths and 19 latches each, so they differ by nothing here. Along a
 row the far cell's CK arrives 8.5 ps after the near cell's and its CKB 3.5 ps after, so at the far
 end CK trails CKB by 5.2 ps. The benches, on the capacitance-only extraction, do not see these
-delays (signoff/pending, clock_skew). Straps of metal5 over each row's tracks cut the far cell's
+delays (signoff/pending, array_line_resistance). Straps of metal5 over each row's tracks cut the far cell's
 delay to 1.5 ps and 0.7 ps, but coupled 0.63 fF from CKB into OUTN and stepped the output 0.75 LSB
 at every rising CK edge (doc/failures.rst); they were taken out.
 
@@ -249,3 +252,47 @@ nodes.
 Checks
 ------
 
+Run in the CI run of commit a3c7ce8 (2026-12-22, ``signoff run signoff/cell_array.toml`` within
+``.ci/run``), which ended SIGNOFF PASS in about 4 minutes (11.4 CPU-minutes, the three corners side
+by side).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - check
+     - result
+     - detail
+   * - drc
+     - pass
+     - no violation in the kit's KLayout deck or in Magic's full rules; antenna and density rules
+       are not run
+   * - lvs
+     - pass
+     - the array against spice/cell_array.sp, with msb_cell, lsb_cells, cell_latch and
+       switch_driver below it; the shorted dummies dropped
+   * - pex
+     - pass
+     - capacitance only, 5.78 pF of wiring (cell_array.wiring_fF)
+   * - spec
+     - pass
+     - feedthrough of the extracted array 0.0314 LSB ns at tt, 0.0225 at slow_cold and 0.0322 at
+       fast_hot, at most 0.1 LSB ns (bench/feedthrough.sp: CK held high after the latches took
+       code 248, every D line switched to code 7 and back every 5 ns through a buf_2)
+   * - lock
+     - pass
+     - signoff/cell_array.limits.toml equals the locked file
+
+On the schematic array the same bench read 0.0086, 0.0064 and 0.0129 LSB ns. What carries it is
+DVDD: the 76 data inverters of the latches switch together through the supply's 0.5 ohm, DVDD dips
+6.2 mV at tt and moves each off switch's gate by about 0.9 mV; with an ideal DVDD the schematic's
+figure fell to 0.0008 LSB ns, and with an ideal CK and CKB it stayed. Cells that hold 1 and cells
+that hold 0 push the output opposite ways, so a code of mixed ones and zeros in equal numbers
+cancels (0.0006 LSB ns with code 132 and its complement) and all lines one way is the worst
+(0.0107 LSB ns with 255 and 0, against 0.0088 with 248 and 7; schematic, tt, 2026-12-22, with a
+window that started a little differently from the bench's).
+
+Every whole-circuit bench of signoff/bhadac.toml runs this extraction less its dummies
+(build/extracted/cell_array_active.spice). In the same CI run the step at a rising CK edge read
+0.117, 0.112 and 0.192 LSB at tt, slow_cold and fast_hot, within the plan's 0.25 LSB, and settle
+0.890, 0.943 and 0.897 ns.

@@ -227,7 +227,11 @@ the clock feedthrough, power-down and the 10-bit extension).
        and power 9 uW more, which the cancellation capacitor draws. CK's delays stay within
        0.2 ps of their values before (clock_delay bench, 2026-12-21).
      - step bench's ck_step_lsb, 0.109, 0.115 and 0.141 LSB, and the settle row, 0.902, 0.973
-       and 0.895 ns, at tt, slow_cold and fast_hot (CI run of commit 0521f66, 2026-12-21)
+       and 0.895 ns, at tt, slow_cold and fast_hot (CI run of commit 0521f66, 2026-12-21). On the
+       drawn array, its clock fed from one point at the left end along each row's latch edge and no
+       clock line beside OUTP, OUTN or VBP: 0.117, 0.112 and 0.192 LSB, and settle 0.890, 0.943
+       and 0.897 ns (CI run of commit a3c7ce8, 2026-12-22). Metal5 straps over the clock tracks
+       raised the step to 0.748 LSB at tt and were taken out (doc/failures.rst)
    * - A3
      - Mirrored pairs carry the same bowl error, and taken nearest first they add up: with a 1 %
        bowl, 0.29 LSB of INL and HD2 of the 47.02 MHz tone near -58.7 dBc.

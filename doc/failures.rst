@@ -337,4 +337,4 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
        VOFF (4.6 fF without); the step at a rising CK edge grew from 0.117 to 0.748 LSB at tt and
        the settle row read 22.87 ns (step bench at tt, 2026-12-22).
      - No straps; the delays along the rows are recorded by hand and stay open in
-       signoff/pending (clock_skew).
+       signoff/pending (array_line_resistance).

@@ -237,7 +237,8 @@ VBP (AVDD less VBP moves by 0.12 uV per switching cell, -93.7 dBc), VBC and AVDD
 -0.26 LSB at code 255, but its area in a period's average is a gain, -92.2 dBc), the output
 conductance (below -91 dBc) and edges that depend on how many cells switch (-94.2 dBc).
 
-The model takes the three terms in once the array is drawn. Each cell gets a common-source node with
+The array is now drawn and the model does not yet take the three terms in (signoff/pending,
+model_own_error_terms); when it does, each cell gets a common-source node with
 its capacitance, its follow factor for VLOW and its kappa, whose change in each period is charged
 to the side that the cell ends on, spread as the cell's edge for a switching cell. VLOW gets a
 state of its own, with a kick per switching cell at each update and its recovery, from a block run

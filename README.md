@@ -26,34 +26,35 @@ before the outgoing one turns off and DVDD reaches no switch gate.
 
 ## Results
 
-Figures from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 4acf814, which runs
-`signoff run` on signoff/bhadac.toml, signoff/lsb_cells.toml and signoff/msb_cell.toml). All three
-ended SIGNOFF PASS. The source of every transistor figure is the whole circuit with the two drawn
-blocks extracted (capacitance only), msb_cell in all 31 places and lsb_cells in its one, the
-other blocks (dac_bias, clock_buffer) as their schematics, the array's lines as estimated wire
-loads, and the decoder as RTL; signoff prints such rows as met on the schematic, because some of
-their blocks are schematics. The model rows come from the real-number model with parameters from
-block runs at the same corner on the same two extractions, the decoder rows from the RTL in Icarus
-and from the routed decoder, and the cs_excursion and lsb_cs_excursion rows from each drawn block
-alone, extracted. Rows with mismatch give the worst of their ten fixed-seed
-samples, and the model rows the worst of 100 draws. doc/datasheet.md lists every row with its worst
-corner and the figures that no row judges.
+Figures from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit a3c7ce8, which runs
+`signoff run` on signoff/bhadac.toml, signoff/cell_array.toml, signoff/lsb_cells.toml and
+signoff/msb_cell.toml). All four ended SIGNOFF PASS. The source of every transistor figure is the
+whole circuit with the drawn cell_array extracted (capacitance only), its 31 msb_cells and
+lsb_cells and every line between them, the other blocks (dac_bias, clock_buffer) as their
+schematics, and the decoder as RTL; signoff prints such rows as met on the schematic, because some
+of their blocks are schematics. The lines from the clock buffer to the array's feed point and from
+the array's centre to the loads are not drawn and carry nothing. The model rows come from the
+real-number model with parameters from block runs at the same corner on the extracted msb_cell and
+lsb_cells, the decoder rows from the RTL in Icarus and from the routed decoder, and the
+cs_excursion, lsb_cs_excursion and feedthrough rows from each drawn block alone, extracted. Rows
+with mismatch give the worst of their ten fixed-seed samples, and the model rows the worst of 100
+draws. doc/datasheet.md lists every row with its worst corner and the figures that no row judges.
 
 | row, bench | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| dnl, static, 10 samples | < 0.5 LSB | 0.134 | 0.144 | 0.138 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| inl, static, 10 samples | < 0.8 LSB | 0.193 | 0.225 | 0.182 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted msb_cell and lsb_cells in the core | met |
-| conversion, convert | <= 1 LSB | 0.285 | 0.265 | 0.307 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| sfdr_23, tone | >= 45 dBc | 60.97 | 61.00 | 60.95 | extracted msb_cell and lsb_cells in the core | met |
-| supply_spur, tone | <= -50 dBFS | -62.82 | -56.42 | -64.80 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| settle, step | <= 4 ns | 0.943 | 1.008 | 0.941 | extracted msb_cell and lsb_cells in the core | met |
-| power, tone | <= 12 mW | 6.008 | | | transistors, extracted msb_cell and lsb_cells in the core | met |
-| loop_margin, loop | >= 60 deg | 86.31 | 86.46 | 86.37 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| startup, 1 us and 100 us ramps | <= 10 us | 4.22 and 0 | 4.36 and 0 | 3.05 and 0 | transistors, extracted msb_cell and lsb_cells in the core | met |
-| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.53 | 59.44 | 61.87 | model on block runs of the two extractions | met |
-| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.53 | 59.44 | 61.87 | model on block runs of the two extractions | met |
-| agreement, tone | <= 3 dB | 0.08 | | | model and extracted msb_cell and lsb_cells in the core | met |
+| dnl, static, 10 samples | < 0.5 LSB | 0.111 | 0.133 | 0.114 | transistors, extracted cell_array in the core | met |
+| inl, static, 10 samples | < 0.8 LSB | 0.217 | 0.253 | 0.190 | transistors, extracted cell_array in the core | met |
+| full_scale, static | 1.938 to 2.142 mA | 2.031 | | | transistors, extracted cell_array in the core | met |
+| conversion, convert | <= 1 LSB | 0.282 | 0.261 | 0.305 | transistors, extracted cell_array in the core | met |
+| sfdr_23, tone | >= 45 dBc | 60.86 | 61.05 | 60.84 | extracted cell_array in the core | met |
+| supply_spur, tone | <= -50 dBFS | -62.14 | -57.89 | -65.79 | transistors, extracted cell_array in the core | met |
+| settle, step | <= 4 ns | 0.890 | 0.943 | 0.897 | extracted cell_array in the core | met |
+| power, tone | <= 12 mW | 5.769 | | | transistors, extracted cell_array in the core | met |
+| loop_margin, loop | >= 60 deg | 86.29 | 86.48 | 86.32 | transistors, extracted cell_array in the core | met |
+| startup, 1 us and 100 us ramps | <= 10 us | 4.16 and 0 | 4.93 and 0 | 3.03 and 0 | transistors, extracted cell_array in the core | met |
+| model_sfdr_47, model, 100 draws | >= 48 dBc | 60.53 | 59.44 | 61.87 | model on block runs of the extracted msb_cell and lsb_cells | met |
+| model_sfdr_47_stretch | >= 55 dBc, printed only | 60.53 | 59.44 | 61.87 | model on block runs of the extracted msb_cell and lsb_cells | met |
+| agreement, tone | <= 3 dB | 0.19 | | | model and extracted cell_array in the core | met |
 | decoder_bench, decoder | 0 failed checks | 0 | | | RTL and model in Icarus | met |
 | decoder_reset, decoder | 0 unknown outputs | 0 | | | RTL in Icarus | met |
 | decoder_routed, flow | 0 violations | 0 | | | routed decoder, OpenROAD | met |
@@ -61,10 +62,12 @@ corner and the figures that no row judges.
 | decoder_hold, flow | >= 0 ns | 0.280 | | | routed decoder, slow and fast Liberty | met |
 | cs_excursion, switching | <= 50 mV | 17.02 | 16.85 | 19.26 | extracted msb_cell alone | met |
 | lsb_cs_excursion, lsb_switching | <= 50 mV | 25.95 | 24.28 | 27.46 | extracted lsb_cells alone | met |
+| feedthrough, feedthrough | <= 0.1 LSB ns | 0.0314 | 0.0225 | 0.0322 | extracted cell_array alone | met |
 
-signoff/msb_cell.toml and signoff/lsb_cells.toml also found zero DRC errors in the kit's KLayout
-deck and in Magic's full rules and an LVS match of each drawn block, 30 and 217 transistors once
-their shorted dummies are dropped, with 166 fF and 730 fF of extracted wiring. `make pair` places
+signoff/msb_cell.toml, signoff/lsb_cells.toml and signoff/cell_array.toml also found zero DRC
+errors in the kit's KLayout deck and in Magic's full rules and an LVS match of each drawn block,
+30, 217 and 1,151 devices once their shorted dummies are dropped and parallel units merged, with
+166 fF, 730 fF and 5.78 pF of extracted wiring. `make pair` places
 two msb_cells edge to edge and finds no DRC error and an LVS match of two instances, and
 `make centroid` reads the centroid order of the LSB units back from the drawn layout. The decoder rows and the flow take
 no circuit corner; the flow times its own slow and fast Liberty corners (doc/decoder_timing.rst).
@@ -77,8 +80,8 @@ currents and its own skews (model testbench in Icarus, 2026-12-21). The model an
 put their largest spur of the 23.44 MHz tone in the same bin, 29, at every corner.
 
 The SFDR of the 23.44 MHz tone is set by quantization. The circuit's own error of that tone, what
-is left of the output's period averages after a fit on the code and the code before, read -69.30,
--72.04 and -67.10 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
+is left of the output's period averages after a fit on the code and the code before, read -69.32,
+-72.25 and -66.95 dBc at tt, slow_cold and fast_hot, its largest spur always the third harmonic in
 bin 45, where the model read -81.80, -82.29 and -81.70 dBc with its largest in bin 49. The model's
 own error rose from about -90 dBc with the drawn LSB block, whose cells now switch 14 to 18 ps
 after the MSB cells in the block runs (doc/model.rst). The model leaves out the charge of the
@@ -86,16 +89,16 @@ common-source nodes as VLOW is kicked by the cells that switch and as the output
 and the output node's capacitance against its voltage (doc/model.rst, Own error); at 8 bits
 quantization hides them, and at 10 bits it would not.
 
-Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 5.099 mW and
-7.103 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 382, 417 and
-327 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.78, 2.79 and 2.95 LSB from its
-final level, with a net glitch area of 0.879, 0.460 and 1.045 LSB ns, and in the hold of code 8
-each rising CLK edge stepped the output by at most 0.091, 0.104 and 0.125 LSB (ck_step_lsb). It
+Figures that no row judges, from the same run: the power at slow_cold and fast_hot was 4.887 mW and
+6.838 mW. The loop's DC gain was 50.3, 48.4 and 40.9 dB and its unity-gain frequency 379, 413 and
+324 kHz at tt, slow_cold and fast_hot. The code 7 to 8 step peaked 2.98, 2.94 and 3.15 LSB from its
+final level, with a net glitch area of 0.863, 0.456 and 1.030 LSB ns, and in the hold of code 8
+each rising CLK edge stepped the output by at most 0.117, 0.112 and 0.192 LSB (ck_step_lsb). It
 stepped it by 0.444, 0.357 and 0.464 LSB before the clock buffer got its own supply filter and the
 core its CKB cancellation capacitor; that step followed the code, and the settle row's 0.5 LSB band
-no longer sits on it (doc/design_review.rst, A2). With the drawn lsb_cells in place of the LSB
-cells' schematic and estimated wire loads, settle reads 41, 35 and 46 ps later and power 41 uW
-more at tt than in the CI run of commit 0521f66. With the 100 us ramp the
+no longer sits on it (doc/design_review.rst, A2). On the drawn array in place of the estimated
+wire loads of the array's lines, the power at tt is 0.24 mW less than with them (CI run of commit
+4acf814, 6.008 mW), as the clock lines carry less than their estimate. With the 100 us ramp the
 reference current is within 1 % by the time AVDD reaches its final value, so the start-up time reads
 0. The spectrum of the tone at tt and the transfer of the static sample with the worst INL, from the
 same run:
@@ -123,6 +126,19 @@ its column's cascode on metal3 and metal4.
 
 ![the drawn lsb_cells](doc/lsb_cells_layout.png)
 
+The drawn cell_array (layout/cell_array.tcl, doc/cell_array_layout.rst) places the 31 msb_cells and
+lsb_cells in two rows of 19 places that face each other, the lower row mirrored, so that the unit
+groups form one field in the middle and the latches lie along the outer edges: 466.2 um by
+105.4 um, 49,156 um2 with its lines' ends. The MSB cells take their places in mirrored pairs
+through the array's centre, alternately near and far, and lsb_cells the middle seven places of the
+upper row. CK and CKB are fed from one point at the left end to both rows with equal lengths,
+OUTP and OUTN are joined between the rows at the centre, where the loads connect, and the bias and
+supply lines are joined and decoupled at the right end. The AVDD drop to the farthest unit at full
+scale is 0.76 mV by hand; along a row the far cell's CK arrives 8.5 ps after the near cell's, which
+no bench sees (signoff/pending, array_line_resistance).
+
+![the drawn cell_array](doc/cell_array_layout.png)
+
 Five planted faults are caught on every run, each a patch that signoff applies to a copy:
 
 | fault | slip | caught by, in the same run |
@@ -136,7 +152,9 @@ Five planted faults are caught on every run, each a patch that signoff applies t
 What stays open is in signoff/pending, which CI prints at its end: two budgets of the plan that the
 crossings and the drawn cell miss, which no row of the specification reads, one item on the sign-off
 tool itself, the margin that the cut of the clock step took from settle and power, and the blocks
-and modes not built yet (cell_array with its row, power-down and the 10-bit extension).
+and modes not built yet (power-down and the 10-bit extension), the clock's delay along the drawn
+array's rows, which the capacitance-only extraction does not carry, and the model's own-error terms
+still to be taken in.
 
 ## Set-up
 
@@ -145,10 +163,10 @@ Two commands do all of it on a machine that has the tools below:
 | command | what it does |
 |---|---|
 | `make` | builds the decoder for Icarus and the code vectors, runs the tone bench at typical and writes its spectrum to doc/spectrum_tt.png |
-| `make test` | runs the measurement tests (pytest), `make pair` and `make centroid`, then `signoff run` on every configuration in signoff/ (signoff/bhadac.toml, signoff/lsb_cells.toml and signoff/msb_cell.toml) |
+| `make test` | runs the measurement tests (pytest), `make pair` and `make centroid`, then `signoff run` on every configuration in signoff/ (signoff/bhadac.toml, signoff/cell_array.toml, signoff/lsb_cells.toml and signoff/msb_cell.toml) |
 
-Both make the Python venv under build/ from requirements.txt first, draw the msb_cell and lsb_cells
-layouts into build/layout/ and extract them. `.ci/run` installs what else it needs and runs `make test`.
+Both make the Python venv under build/ from requirements.txt first, draw the msb_cell, lsb_cells and
+cell_array layouts into build/layout/ and extract them. `.ci/run` installs what else it needs and runs `make test`.
 Other targets: `make decoder` (the decoder's two logic benches in Icarus, outside signoff),
 `make layout` and `make layout_png` (the drawn blocks and their pictures, which need a Python with
 the klayout module in $PYTHON_EXE), `make pair` (two msb_cells edge to edge, DRC and LVS),
@@ -211,7 +229,8 @@ of CK.
 | switch_driver | spice/switch_driver.sp | 14 | each switch gate pulled to VLOW by an lvt nfet and to VOFF through an lvt nfet and a long pfet, with a pulse-assisted falling edge from a two-nfet stack |
 | msb_cell | spice/msb_cell.sp, layout/msb_cell.tcl | 37 | latch, driver, lvt switch pair in its own n-well on the common-source node, lvt cascode, eight unit sources (pfet_01v8 W = 5 um, L = 2 um) as eight instances; drawn for abutment and extracted (doc/msb_cell_layout.rst) |
 | lsb_cells | spice/lsb_cells.sp, layout/lsb_cells.tcl | 210 | the seven LSB cells: each the same latch, driver and switch pair, an lvt cascode of 1 um, a 35 fF MIM capacitor from its common-source node to VSS, and one unit source; drawn with the seven units in one centroid group and extracted (doc/lsb_cells_layout.rst) |
-| bhadac_core | spice/bhadac_core.sp | | the blocks, two 100 ohm loads of four res_high_po strips each, a MIM capacitor from CKB to VLOW that cancels the drawn cells' CKB coupling into their common-source nodes, and estimated wire loads of the array on the output, clock and bias lines |
+| cell_array | spice/cell_array.sp, layout/cell_array.tcl | 1,140 | the 31 msb_cell and lsb_cells in two facing rows, each MSB cell's place beside it, and a 0.2 pF MIM capacitor on each bias line; drawn and extracted (doc/cell_array_layout.rst) |
+| bhadac_core | spice/bhadac_core.sp | | dac_bias, clock_buffer and cell_array, two 100 ohm loads of four res_high_po strips each, and a MIM capacitor from CKB to VLOW that cancels the drawn cells' CKB coupling into their common-source nodes |
 | dac_decoder | rtl/dac_decoder.sv, flow/ | | input register, 3-bit row and 2-bit column thermometer stage, 31-gate matrix, 3-to-7 LSB thermometer, output register; 155 sky130_fd_sc_hd cells after the OpenROAD flow (doc/decoder_timing.rst) |
 | model | model/bhadac_model.sv | | real-number model of bhadac_core: each cell's own current and skew, the measured edges of each cell type and direction, and the code's output conductance into the loads (doc/model.rst) |
 
@@ -235,6 +254,7 @@ and AVDD and DVDD through 0.5 ohm.
 | step | codes 0, 255, 7 and 8 | settle_ns, glitch_area_lsb_ns, glitch_peak_lsb, and ck_step_lsb, the largest step of the output at a rising CLK edge in the hold of code 8 |
 | model | block runs at the corner (cell currents, output conductances, load, edges, and the spreads of the unit current and of the latch and driver delay from the kit's mismatch), then the model in Icarus on the 4096-sample tone of 963 cycles (47.0215 MHz) for 100 fixed-seed draws | sfdr_dbc (worst draw), sfdr_median_dbc, sfdr_nominal_dbc and every parameter |
 | switching (signoff/msb_cell.toml) | one drawn msb_cell toggled at 200 MS/s between the schematic dac_bias and clock_buffer, 100 ohm res_high_po loads and the other 37 cells' switch drains | cs_excursion_mv |
+| feedthrough (signoff/cell_array.toml) | the drawn cell_array with CK held high after the latches took code 248, every D line switched through a buf_2 to the complement, code 7, and back every 5 ns, between the schematic dac_bias and clock_buffer and the 100 ohm loads | area_lsb_ns, the largest area of the output's departure from its level before a change over the period after it, its rise and fall parts, peak_lsb |
 | lsb_switching (signoff/lsb_cells.toml) | the drawn lsb_cells' seven cells in thermometer order, 0 to 7 and back, at 200 MS/s, between the schematic dac_bias and clock_buffer, with the 100 ohm loads and the 31 MSB cells' switch drains | cs_excursion_mv, and its rise and fall parts |
 | decoder | bench/decoder_tb.sv drives every code and all 65,536 ordered code pairs in one Eulerian walk at a 5 ns clock and checks msb and lsb against reference thermometers two edges later, and the settled output of the model with ideal cells against the code within half an LSB; bench/decoder_reset_tb.sv asserts rst_n with the registers and code unknown and checks every output bit during and after reset | failures (both testbenches), unknown_outputs |
 | margins | one MSB cell and one lsb_cells block at codes 0 and 255 (design-time) | Vds - Vdsat of each device |
@@ -244,7 +264,7 @@ and AVDD and DVDD through 0.5 ohm.
 | flow | the decoder through the stock OpenROAD flow at 200 MHz, timed at the slow and fast Liberty corners with a 5 % derate | violations, setup_slack_ns, hold_slack_ns, the setup and hold of CODE at CLK, the output arrival window, cells |
 
 The design-time benches are configured in bench/design.toml, outside signoff/, so that no sign-off
-starts them. Their msb_cell and lsb_cells are the drawn blocks' extractions too, and the configuration also holds the
+starts them. Their msb_cell, lsb_cells and cell_array are the drawn blocks' extractions too, and the configuration also holds the
 four crossings of the corners.
 
 The measurement definitions are those of python/dacmeas. The output is VOUTP - VOUTN and LSB is the
@@ -273,11 +293,15 @@ Whole CI runs, each `.ci/run` on a clean clone with an empty HOME under `/usr/bi
 user and system time sum over every process of the run. Every run ended SIGNOFF PASS on each of its
 configurations, and the runs of 2026-12-21 (commits 0521f66, 4046de8, 44b05b4 and 4bc00ab) printed
 the same figures. The run of commit 4acf814 (2026-12-22) is the first with the drawn lsb_cells in
-the core and its own configuration, the redrawn msb_cell, and the pair and centroid checks.
+the core and its own configuration, the redrawn msb_cell, and the pair and centroid checks; that of
+commit a3c7ce8 the first with the drawn cell_array in the core and its own configuration. A
+two-core run of commit a3c7ce8 was not made; at the two-core run's rate of 2026-12-21 (77.8
+CPU-minutes in 39.9 minutes) its 128 CPU-minutes would take about 66 minutes.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
-| commit 4acf814, eight cores, the last run | 14.4 minutes (866 s) | 93.7 minutes (5,619 s) |
+| commit a3c7ce8, eight cores, the last run | 22.9 minutes (1,376 s) | 127.8 minutes (7,666 s) |
+| commit 4acf814, eight cores | 14.4 minutes (866 s) | 93.7 minutes (5,619 s) |
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
 | commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | 39.9 minutes (2,394 s) | 77.8 minutes (4,667 s) |
 | commit 44b05b4 (4046de8 and commits of the README, the documents and signoff/pending), eight cores | 10.8 minutes (645 s) | 74.0 minutes (4,437 s) |
@@ -330,10 +354,14 @@ alone on the machine that day.
 | flow | 1 | 1.4 minutes (82 s) | 1.35 minutes |
 | switching (signoff/msb_cell.toml) | 3 | 0.1 minutes (6 s) | 0.1 minutes |
 | lsb_switching (signoff/lsb_cells.toml) | 3 | 0.8 minutes (46 s) | 0.8 minutes |
+| feedthrough (signoff/cell_array.toml) | 3 | about 3.5 minutes (the configuration's 11.4 CPU-minutes less its DRC, LVS and extraction, side by side) | 4.0 minutes |
 | make pair, make centroid | 1 each | 0.15 minutes (9 s) and 0.02 minutes (1 s) | 0.1 minutes |
 | planted faults: rset_short (static at tt), lsb_unit_short (model at three corners), decoder_first_row_column, switch_well_avdd (LVS) | 6 | as their benches | about 1 minute for those of signoff/bhadac.toml, side by side in the eight-core run |
 
 These add up to about 79 CPU-minutes for a whole run with the build and the tests before the drawn
 lsb_cells, against the 85.0 measured on eight cores then; signoff/lsb_cells.toml adds about 3
-CPU-minutes, and the whole run of commit 4acf814 took 93.7. In the eight-core run signoff started the static samples and the
+CPU-minutes, and the whole run of commit 4acf814 took 93.7. On the drawn array (2026-12-22, tt,
+beside one to two other runs) the tone took 766 s of CPU, convert 162 s, step 129 s, startup 92 s
+for both ramps and loop 41 s, a third to two thirds more than on the separate cells, and
+signoff/cell_array.toml 11.4 CPU-minutes; the whole run of commit a3c7ce8 took 127.8. In the eight-core run signoff started the static samples and the
 tone runs first, and the tone bench, 5.2 minutes of wall time alone, set the end of the benches.
