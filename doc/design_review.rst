@@ -210,8 +210,9 @@ the clock feedthrough, power-down and the 10-bit extension).
      - make pair, in make test: two msb_cells edge to edge, no DRC error and an LVS match of two
        instances; the cell as first drawn (commit 5202504) failed it with OUTN joined to the next
        OUTP and its wells 0.69 and 1.14 um apart. signoff/msb_cell.toml and
-       signoff/lsb_cells.toml, SIGNOFF PASS in the CI run of commit 4acf814 (2026-12-22). The
-       array's LVS is still to come (signoff/pending, cell_array)
+       signoff/lsb_cells.toml, SIGNOFF PASS in the CI run of commit 4acf814 (2026-12-22); the
+       array of 38 places, signoff/cell_array.toml, no DRC error and an LVS match in the CI run of
+       commit a3c7ce8 (2026-12-22)
    * - A2
      - Every rising CK edge stepped the output 0.44 LSB at tt and 0.46 LSB at fast_hot against the
        settle row's 0.5 LSB band, and CK and CKB trunks beside the output joins would add about
@@ -264,14 +265,19 @@ the clock feedthrough, power-down and the 10-bit extension).
      - minor
      - The arrival differences between the rows and between CK and CKB are recorded beside the
        drawn array, not judged.
-     - not built yet: hand calculation of the drawn cell_array (signoff/pending, cell_array)
+     - layout/array_calc.py on the drawn array (doc/cell_array_layout.rst, 2026-12-22): the rows
+       arrive alike by construction, but along a row the far cell's CK arrives 8.85 ps after the
+       feed point (8.5 ps after the near cell's) and its CKB 3.65 ps, over the 5 ps of this row's
+       premise, because each row's track is 0.3 um of metal4. Metal5 straps that cut it to 1.5 ps
+       coupled CKB into OUTN, so it stays open (signoff/pending, array_line_resistance)
    * - net feedthrough charge
      - Through a holding latch the data feedthrough is a pulse of both signs, so its net charge
        reads near zero by construction.
      - minor
      - The feedthrough row takes the absolute area of the departure over a period.
-     - not built yet: feedthrough row of signoff/cell_array.limits.toml (signoff/pending,
-       cell_array:spec:feedthrough)
+     - the feedthrough row of signoff/cell_array.limits.toml: 0.0314, 0.0225 and 0.0322 LSB ns at
+       tt, slow_cold and fast_hot on the extracted array (CI run of commit a3c7ce8); a
+       two-lobed pulse of zero net area reads its absolute area in tests/test_feedthrough.py
 
 Design-time runs
 ----------------

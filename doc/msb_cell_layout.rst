@@ -269,10 +269,12 @@ were not separated.
 Timing
 ------
 
-The design-time runs of bench/design.toml simulate this extraction. Each was run on 2026-12-21
-with ``signoff sim bench/design.toml dvdd_step --corner CORNER`` or ``... glitch --corner
-CORNER``. The first layout was run at slow_cold with ``dvdd_step`` only; its other corners and
-``glitch`` were not rerun here.
+The design-time runs of bench/design.toml simulate this cell's extraction. Each was run on
+2026-12-21 with ``signoff sim bench/design.toml dvdd_step --corner CORNER`` or ``... glitch
+--corner CORNER``, on the layout before the redraw for abutment, which moved no wire of the latch
+or the driver; dvdd_step was not rerun after it, and glitch was (doc/design_review.rst). The first
+layout was run at slow_cold with ``dvdd_step`` only; its other corners and ``glitch`` were not
+rerun here.
 
 .. list-table::
    :header-rows: 1
@@ -326,8 +328,8 @@ keepers' gate lines facing each other across the axis, and the devices' own stri
 Checks
 ------
 
-Run on 2026-12-21 with ``make layout`` and then ``signoff run signoff/msb_cell.toml``, which ends
-SIGNOFF PASS. The run took 53 s of CPU.
+Run in the CI run of commit a3c7ce8 (2026-12-22, ``signoff run signoff/msb_cell.toml`` within
+``.ci/run``), which ended SIGNOFF PASS; the cell's own run takes about 25 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -346,10 +348,10 @@ SIGNOFF PASS. The run took 53 s of CPU.
        merge and the sixteen shorted dummies are dropped, and the 12 ports
    * - pex
      - pass
-     - capacitance only, 158.1 fF of wiring (msb_cell.wiring_fF)
+     - capacitance only, 165.6 fF of wiring (msb_cell.wiring_fF); 158.1 fF before the redraw
    * - spec
      - pass
-     - cs_excursion of the extracted cell 17.51 mV at tt, 17.36 mV at slow_cold and 19.89 mV at
+     - cs_excursion of the extracted cell 17.02 mV at tt, 16.85 mV at slow_cold and 19.26 mV at
        fast_hot, at most 50 mV
    * - faults
      - pass
