@@ -300,7 +300,8 @@ CPU-minutes in 39.9 minutes) its 128 CPU-minutes would take about 66 minutes.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
-| commit a3c7ce8, eight cores, the last run | 22.9 minutes (1,376 s) | 127.8 minutes (7,666 s) |
+| commit 6baefd2 (a3c7ce8 and commits of the documents and signoff/pending), eight cores, the last run, the same figures | 22.4 minutes (1,347 s) | 123.0 minutes (7,379 s) |
+| commit a3c7ce8, eight cores | 22.9 minutes (1,376 s) | 127.8 minutes (7,666 s) |
 | commit 4acf814, eight cores | 14.4 minutes (866 s) | 93.7 minutes (5,619 s) |
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
 | commit 4046de8 (0521f66 and two README and failure-note commits), two cores, `taskset -c 0,1 bash .ci/run` | 39.9 minutes (2,394 s) | 77.8 minutes (4,667 s) |
