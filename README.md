@@ -294,13 +294,12 @@ user and system time sum over every process of the run. Every run ended SIGNOFF 
 configurations, and the runs of 2026-12-21 (commits 0521f66, 4046de8, 44b05b4 and 4bc00ab) printed
 the same figures. The run of commit 4acf814 (2026-12-22) is the first with the drawn lsb_cells in
 the core and its own configuration, the redrawn msb_cell, and the pair and centroid checks; that of
-commit a3c7ce8 the first with the drawn cell_array in the core and its own configuration. A
-two-core run of commit a3c7ce8 was not made; at the two-core run's rate of 2026-12-21 (77.8
-CPU-minutes in 39.9 minutes) its 128 CPU-minutes would take about 66 minutes.
+commit a3c7ce8 the first with the drawn cell_array in the core and its own configuration.
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
-| commit 6baefd2 (a3c7ce8 and commits of the documents and signoff/pending), eight cores, the last run, the same figures | 22.4 minutes (1,347 s) | 123.0 minutes (7,379 s) |
+| commit c022e04 (6baefd2 and commits of the documents), two cores, `taskset -c 0,1 bash .ci/run`, the same figures | 58.5 minutes (3,513 s) | 109.6 minutes (6,575 s) |
+| commit 6baefd2 (a3c7ce8 and commits of the documents and signoff/pending), eight cores, the last eight-core run, the same figures | 22.4 minutes (1,347 s) | 123.0 minutes (7,379 s) |
 | commit a3c7ce8, eight cores | 22.9 minutes (1,376 s) | 127.8 minutes (7,666 s) |
 | commit 4acf814, eight cores | 14.4 minutes (866 s) | 93.7 minutes (5,619 s) |
 | commit 0521f66, eight cores | 12.7 minutes (760 s) | 85.0 minutes (5,102 s) |
