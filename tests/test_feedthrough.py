@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+import spoil
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -98,6 +100,18 @@ def test_known_pulses_of_both_signs(tmp_path, lsb):
     assert found["peak_lsb"] == pytest.approx(2 * 0.05 / 0.6, abs=1e-3)
 
 
+def test_worst_area_on_the_fall(tmp_path):
+    # the worse pulse after a falling change: the worst is picked from either direction
+    pulses = {number: [(0.2e-9, 0.4e-9, 0.004)] for number in range(8)}
+    pulses[2] = [(0.2e-9, 0.4e-9, 0.06)]
+    pulses[5] = [(0.3e-9, 0.6e-9, -0.05)]
+    write(record(pulses=pulses), tmp_path / "feedthrough.txt")
+    found = figures(run_post(tmp_path))
+    assert found["area_fall_lsb_ns"] == pytest.approx(0.06, abs=2e-4)
+    assert found["area_rise_lsb_ns"] == pytest.approx(0.05, abs=2e-4)
+    assert found["area_lsb_ns"] == pytest.approx(0.06, abs=2e-4)
+
+
 def test_pulse_after_the_period_not_read():
     # a pulse that starts 5.2 ns after a change belongs to the next one
     areas, _, _ = post.measure(record(pulses={3: [(5.2e-9, 0.4e-9, 0.03)]}))
@@ -168,22 +182,18 @@ def test_line_out_of_step_fails():
 
 def garbled(path):
     write(record(), path)
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    spoil.garble(path)
 
 
 def short_row(path):
     write(record(), path)
-    lines = path.read_text().splitlines()
-    lines[500] = " ".join(lines[500].split()[:-3])
-    path.write_text("\n".join(lines) + "\n")
+    spoil.shorten(path)
 
 
 def truncated(path):
     # the record stops 2 ns into the last period
     write(record(), path)
-    path.write_text("\n".join(path.read_text().splitlines()[:4720]) + "\n")
+    spoil.cut(path, 4720)
 
 
 def without_ck(path):

@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+import spoil
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -90,6 +92,19 @@ def test_known_excursion_found(tmp_path):
     assert float(figures["cs_excursion_mv"]) == pytest.approx(35, abs=0.01)
 
 
+def test_worst_excursion_on_the_rise(tmp_path):
+    # the same record with the worse dip turning on: the worst is picked from either direction
+    dips = {(number, post.expected(number)[0]): -0.01 for number in range(42)}
+    dips[(14 + 2, 2)] = -0.05
+    dips[(28 + 9, 4)] = -0.035
+    write(record(dips=dips), tmp_path / "lsb_switching.txt")
+    run = run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["cs_excursion_rise_mv"]) == pytest.approx(-50, abs=0.01)
+    assert float(figures["cs_excursion_mv"]) == pytest.approx(50, abs=0.01)
+
+
 def test_each_cell_read_in_both_directions():
     found = post.measure(record())
     for direction in (1, -1):
@@ -130,21 +145,17 @@ def test_missing_switching_fails_the_post(tmp_path):
 
 def garbled(path):
     write(record(), path)
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    spoil.garble(path)
 
 
 def short_row(path):
     write(record(), path)
-    lines = path.read_text().splitlines()
-    lines[500] = " ".join(lines[500].split()[:-3])
-    path.write_text("\n".join(lines) + "\n")
+    spoil.shorten(path)
 
 
 def truncated(path):
     write(record(), path)
-    path.write_text("\n".join(path.read_text().splitlines()[:2000]) + "\n")
+    spoil.cut(path, 2000)
 
 
 def without_gates(path):
