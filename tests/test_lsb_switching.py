@@ -76,33 +76,22 @@ def test_stimulus_order():
     assert post.expected(14) == (0, 1) and post.expected(27) == (0, -1)
 
 
-def test_known_excursion_found(tmp_path):
-    # every switching dips 10 mv; cell 4 dips 35 mv turning off in the third cycle and cell 2
-    # 20 mv turning on in the second; the 80 mv of the first cycle is not read
+@pytest.mark.parametrize("rise, fall", [(-0.02, -0.035), (-0.05, -0.035)])
+def test_known_excursion_found(tmp_path, rise, fall):
+    # every switching dips 10 mv; cell 4 dips by fall turning off in the third cycle and cell 2
+    # by rise turning on in the second, the worst taken from either; the 80 mv of the first
+    # cycle is not read
     dips = {(number, post.expected(number)[0]): -0.01 for number in range(42)}
     dips[(2, 2)] = -0.08
-    dips[(14 + 2, 2)] = -0.02
-    dips[(28 + 9, 4)] = -0.035
+    dips[(14 + 2, 2)] = rise
+    dips[(28 + 9, 4)] = fall
     write(record(dips=dips), tmp_path / "lsb_switching.txt")
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert float(figures["cs_excursion_rise_mv"]) == pytest.approx(-20, abs=0.01)
-    assert float(figures["cs_excursion_fall_mv"]) == pytest.approx(-35, abs=0.01)
-    assert float(figures["cs_excursion_mv"]) == pytest.approx(35, abs=0.01)
-
-
-def test_worst_excursion_on_the_rise(tmp_path):
-    # the same record with the worse dip turning on: the worst is picked from either direction
-    dips = {(number, post.expected(number)[0]): -0.01 for number in range(42)}
-    dips[(14 + 2, 2)] = -0.05
-    dips[(28 + 9, 4)] = -0.035
-    write(record(dips=dips), tmp_path / "lsb_switching.txt")
-    run = run_post(tmp_path)
-    assert run.returncode == 0, run.stderr
-    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert float(figures["cs_excursion_rise_mv"]) == pytest.approx(-50, abs=0.01)
-    assert float(figures["cs_excursion_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(figures["cs_excursion_rise_mv"]) == pytest.approx(rise * 1e3, abs=0.01)
+    assert float(figures["cs_excursion_fall_mv"]) == pytest.approx(fall * 1e3, abs=0.01)
+    assert float(figures["cs_excursion_mv"]) == pytest.approx(-min(rise, fall) * 1e3, abs=0.01)
 
 
 def test_each_cell_read_in_both_directions():
