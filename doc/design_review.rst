@@ -278,6 +278,12 @@ the clock feedthrough, power-down and the 10-bit extension).
      - the feedthrough row of signoff/cell_array.limits.toml: 0.0314, 0.0225 and 0.0322 LSB ns at
        tt, slow_cold and fast_hot on the extracted array (CI run of commit a3c7ce8); a
        two-lobed pulse of zero net area reads its absolute area in tests/test_feedthrough.py
+   * - full-scale step
+     - At tt, AVDD 1.9 V, DVDD 1.7 V, code 0 to 255 misses 0.5 LSB at 4 ns: 38 drivers kick VLOW
+       and VOFF.
+     - minor
+     - The datasheet gives the settle time for the 7 to 8 step only.
+     - no bench
 
 Design-time runs
 ----------------
