@@ -298,7 +298,8 @@ commit a3c7ce8 the first with the drawn cell_array in the core and its own confi
 
 | run | wall time | CPU time, user plus system |
 |---|---|---|
-| commit 30eae8e (c022e04 with the review's tests, device notes and the lsb unit fault written against the schematic as it now reads), eight cores, the last run, the same figures | 23.8 minutes (1,427 s) | 133.2 minutes (7,992 s) |
+| commit 0472458 (896b5a5 with the datasheet's settle sentences and one review row), eight cores, the last run, the same figures but for the flow's own time (85 s of CPU) | 18.9 minutes (1,135 s) | 102.8 minutes (6,170 s) |
+| commit 30eae8e (c022e04 with the review's tests, device notes and the lsb unit fault written against the schematic as it now reads), eight cores, the same figures | 23.8 minutes (1,427 s) | 133.2 minutes (7,992 s) |
 | commit c022e04 (6baefd2 and commits of the documents), two cores, `taskset -c 0,1 bash .ci/run`, the same figures | 58.5 minutes (3,513 s) | 109.6 minutes (6,575 s) |
 | commit 6baefd2 (a3c7ce8 and commits of the documents and signoff/pending), eight cores, the same figures | 22.4 minutes (1,347 s) | 123.0 minutes (7,379 s) |
 | commit a3c7ce8, eight cores | 22.9 minutes (1,376 s) | 127.8 minutes (7,666 s) |
